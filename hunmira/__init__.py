@@ -1,0 +1,1 @@
+"""Hunmira current-sense channel: design scripts."""

@@ -13,15 +13,15 @@ VENS  VENS 0    {vdd}
 
 .control
 let half = 0
-foreach end lo hi
-  if $end = lo
-    set threshold = 10u
-    set start = 5u
-    set peak = 40u
+foreach threshold 10e-6 80e-6
+  if $threshold < 50e-6
+    set end = lo
+    set start = 5e-6
+    set peak = 40e-6
   else
-    set threshold = 80u
-    set start = 10u
-    set peak = 90u
+    set end = hi
+    set start = 10e-6
+    set peak = 90e-6
   end
 
   alterparam ilow = $threshold

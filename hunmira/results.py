@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# results.py: worst-corner table of a sign-off run
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import re
+from pathlib import Path
+
+BEGIN = "<!-- results, written by python3 -m hunmira.results -->"
+END = "<!-- end of results -->"
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no sign-off values at {path}: run signoff first")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    needed = {"row", "where", "value", "unit", "netlist"}
+    if not rows or not needed <= set(rows[0]):
+        raise ValueError(f"{path} lacks the columns {sorted(needed)}")
+    for row in rows:
+        row["value"] = float(row["value"])
+    return rows
+
+
+def worst(values, direction):
+    """The (where, value) pair farthest in the failing direction.
+
+    direction is "max" for an upper limit, "min" for a lower limit and
+    "abs" for a two-sided limit centred on zero.
+    """
+    if not values:
+        raise ValueError("no values to pick from")
+    key = {"max": lambda item: item[1],
+           "min": lambda item: -item[1],
+           "abs": lambda item: abs(item[1])}[direction]
+    return max(values, key=key)
+
+
+def direction(row):
+    if "min" in row and "max" in row:
+        return "abs"
+    return "max" if "max" in row else "min"
+
+
+def table(rows, limits):
+    lines = ["| Row | Limit | Worst | Corner | Netlist |", "|---|---|---|---|---|"]
+    for name, limit in limits.items():
+        picked = [r for r in rows if r["row"] == name]
+        if not picked:
+            lines.append(f"| {name} | {limit['text']} | not run | | |")
+            continue
+        where, value = worst([(r["where"], r["value"]) for r in picked], direction(limit))
+        source = next(r for r in picked if r["where"] == where)
+        lines.append(f"| {name} | {limit['text']} | {value:.4g} {source['unit']} | {where} | {source['netlist']} |")
+    return "\n".join(lines)
+
+
+def read_limits(path):
+    import tomllib
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    limits = {}
+    for spec in config.get("spec", []):
+        bounds = []
+        if "min" in spec:
+            bounds.append(f"at least {spec['min']}")
+        if "max" in spec:
+            bounds.append(f"at most {spec['max']}")
+        limits[spec["name"]] = {"text": ", ".join(bounds), **{k: spec[k] for k in ("min", "max") if k in spec}}
+    return limits
+
+
+def rewrite(text, new_table, run):
+    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
+    if len(pattern.findall(text)) != 1:
+        raise ValueError("the README must hold exactly one results block")
+    body = f"{BEGIN}\n{new_table}\n\nFrom {run}.\n{END}"
+    return pattern.sub(lambda _: body, text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the worst-corner table into the README")
+    parser.add_argument("--values", default="build/signoff/hunmira/spec/values.csv")
+    parser.add_argument("--limits", default="signoff/hunmira.limits.toml")
+    parser.add_argument("--run", required=True, help="words naming the run, printed under the table")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args()
+    text = table(read_values(args.values), read_limits(args.limits))
+    readme = Path(args.readme)
+    readme.write_text(rewrite(readme.read_text(), text, args.run))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,86 @@
+* ----------------------------------------------------------------------------
+* hm_comp.spice: rail-to-rail continuous-time current-sense comparator
+* ----------------------------------------------------------------------------
+
+.subckt hm_comp VDD VSS EN INP INN NBIAS COMP
+
+* enable inverter
+XMEN_N EN_B   EN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ logic only
+XMEN_P EN_B   EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ logic only
+
+* bias gate switch
+XMSW_N NBIAS  EN     gate_n VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ carries gate charge only
+XMSW_P NBIAS  EN_B   gate_n VDD  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ passes NBIAS at ss, 1.62 V
+XMSW_D gate_n EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ grounds mirror gates when off
+
+* PMOS bias
+XMBN   pbias  gate_n VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 10 uA, one unit
+XMBPa  pbias  pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ diode, Vov about 0.15 V
+XMBPb  pbias  pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ diode, Vov about 0.15 V
+XMBPU  pbias  EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ turns the PMOS tail off
+
+* tails
+XMTN   tail_n gate_n VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 10 uA, one unit
+XMTPa  tail_p pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA, matches the bias diode
+XMTPb  tail_p pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA, matches the bias diode
+
+* NMOS input pair
+XMIN1  sum_p  INP    tail_n VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ gm/ID about 19, 9 fF on the input
+XMIN2  sum_m  INN    tail_n VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ gm/ID about 19, 9 fF on the input
+
+* PMOS input pair
+XMIP1  fold_p INP    tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58 $ body on source for low common mode
+XMIP2  fold_m INN    tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58 $ body on source for low common mode
+
+* PMOS pair loads
+XMFP   fold_p fold_p VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vgs keeps the PMOS pair saturated
+XMFM   fold_m fold_m VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vgs keeps the PMOS pair saturated
+
+* current summing
+XMXP   sum_m  fold_p VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ adds I(INP pfet) to the INN side
+XMXM   sum_p  fold_m VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ adds I(INN pfet) to the INP side
+XMSPa  sum_p  sum_p  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vsg for NMOS pair headroom
+XMSPb  sum_p  sum_p  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vsg for NMOS pair headroom
+XMSMa  sum_m  sum_m  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vsg for NMOS pair headroom
+XMSMb  sum_m  sum_m  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vsg for NMOS pair headroom
+XMSPU  sum_p  EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ cuts mirror leakage while disabled
+XMSMU  sum_m  EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ cuts mirror leakage while disabled
+
+* single-ended conversion
+XMOPa  sum_out sum_p  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ full summed current
+XMOPb  sum_out sum_p  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ full summed current
+XMOM   mirror  sum_m  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ half the summed current, saves 10 uA
+XMMD   mirror  mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, sets the sum_out level at the trip point
+XMMOa  sum_out mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:2 restores the full summed current
+XMMOb  sum_out mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:2 restores the full summed current
+XMOD   sum_out EN_B   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ holds stage two off while disabled
+
+* gain stage
+* The stage trips at the Vgs of the mirror diode, so both single-ended mirrors
+* see the same drain voltage at the trip point and cancel their Early error.
+XMGNa  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same density as the mirror diode
+XMGNb  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same density as the mirror diode
+XMGPa  stage  pbias   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA with XMGPb, sets the stage rise time
+XMGPb  stage  pbias   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA with XMGPa, sets the stage rise time
+XMGU   stage  EN      VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ holds COMP low while disabled
+
+* output inverter
+XMINV_N COMP  stage  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ low trip point speeds the slow stage edge
+XMINV_P COMP  stage  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives one inv_2
+
+* wire loads
+CW1    gate_n VSS 3f
+CW2    pbias  VSS 3f
+CW3    tail_n VSS 2f
+CW4    tail_p VSS 2f
+CW5    sum_p  VSS 3f
+CW6    sum_m  VSS 3f
+CW7    fold_p VSS 2f
+CW8    fold_m VSS 2f
+CW9    mirror VSS 2f
+CW10   sum_out VSS 3f
+CW13   stage  VSS 2f
+CW11   EN_B   VSS 2f
+CW12   COMP   VSS 2f
+
+.ends hm_comp

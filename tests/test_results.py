@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# test_results.py: worst-corner pick and the results table
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from hunmira import results
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_upper_limit_either_order(order):
+    values = [("tt", 120.0), ("ss", 150.0), ("ff", 100.0)][::order]
+    assert results.worst(values, "max") == ("ss", 150.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_lower_limit_either_order(order):
+    values = [("tt", 90.0), ("ss", 61.0), ("ff", 120.0)][::order]
+    assert results.worst(values, "min") == ("ss", 61.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_two_sided_keeps_sign(order):
+    values = [("tt", 0.2), ("ss", -1.3), ("ff_hot", 1.1)][::order]
+    assert results.worst(values, "abs") == ("ss", -1.3)
+
+
+def test_empty_pick_fails():
+    with pytest.raises(ValueError):
+        results.worst([], "max")
+
+
+def test_missing_and_garbled_values(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results.read_values(tmp_path / "none.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("row,value\nx,1\n")
+    with pytest.raises(ValueError):
+        results.read_values(bad)
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\nx,tt,abc,mV,schematic\n")
+    with pytest.raises(ValueError):
+        results.read_values(garbled)
+
+
+def test_table_names_corner_and_netlist(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "bandwidth,tt,107,MHz,schematic\nbandwidth,ss,91,MHz,schematic\n")
+    limits = {"bandwidth": {"text": "at least 50", "min": 50}, "delay": {"text": "at most 15", "max": 15}}
+    text = results.table(results.read_values(path), limits)
+    assert "| bandwidth | at least 50 | 91 MHz | ss | schematic |" in text
+    assert "| delay | at most 15 | not run | | |" in text

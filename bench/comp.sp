@@ -3,7 +3,6 @@ hm_comp block testbench
 * comp.sp: hm_comp delay, offset and supply current testbench
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -68,9 +67,12 @@ XL_hi    comp_hi 0 0 VDD VDD load_hi sky130_fd_sc_hd__inv_2
 * ----------------------------------------------------------------------------
 
 .control
+
+* A failed meas keeps the old vector, so every result is preset to this
+* sentinel and printed only if a measure replaced it.
 set fail = 1e30
 
-* transient: large and small steps, then disable
+* transient run
 tran 10p 120n 0 50p
 let supply  = v(VDD)[0]
 let half    = supply/2
@@ -78,7 +80,7 @@ let vth_top = supply - 0.1
 set half    = "$&half"
 set vth_top = "$&vth_top"
 
-* large-step delays, the worse edge of each
+* delays for 0.4 V steps
 let rise_lo   = $fail
 let fall_lo   = $fail
 let rise_mid  = $fail
@@ -114,7 +116,7 @@ if rise_hi < 1e29 and fall_hi < 1e29
   echo "delay_hi_ns = $&delay_hi_ns"
 end
 
-* 50 mV overdrive delays
+* delays for 50 mV overdrive
 let slow_rise_lo  = $fail
 let slow_fall_lo  = $fail
 let slow_rise_mid = $fail
@@ -150,7 +152,7 @@ if slow_rise_hi < 1e29 and slow_fall_hi < 1e29
   echo "delay_50mv_hi_ns = $&delay_50mv_hi_ns"
 end
 
-* supply current, COMP high (15 to 25 ns) and low (35 to 45 ns)
+* supply current, COMP high then low
 let high_lo  = $fail
 let low_lo   = $fail
 let high_mid = $fail

@@ -15,8 +15,8 @@ XMSW_D gate_n EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.1
 
 * PMOS bias
 XMBN   pbias  gate_n VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 10 uA, one unit
-XMBPa  pbias  pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ diode, Vov about 0.15 V
-XMBPb  pbias  pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ diode, Vov about 0.15 V
+XMBPa  pbias  pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ diode, 5 uA per unit
+XMBPb  pbias  pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ diode, 5 uA per unit
 XMBPU  pbias  EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ turns the PMOS tail off
 
 * tails
@@ -49,7 +49,7 @@ XMSMU  sum_m  EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.1
 * single-ended conversion
 XMOPa  sum_out sum_p  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ full summed current
 XMOPb  sum_out sum_p  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ full summed current
-XMOM   mirror  sum_m  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ half the summed current, saves 10 uA
+XMOM   mirror  sum_m  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ half current trims the settled supply
 XMMD   mirror  mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, sets the sum_out level at the trip point
 XMMOa  sum_out mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:2 restores the full summed current
 XMMOb  sum_out mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:2 restores the full summed current
@@ -58,8 +58,8 @@ XMOD   sum_out EN_B   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.1
 * gain stage
 * The stage trips at the Vgs of the mirror diode, so both single-ended mirrors
 * see the same drain voltage at the trip point and cancel their Early error.
-XMGNa  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same density as the mirror diode
-XMGNb  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same density as the mirror diode
+XMGNa  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 5 uA per unit, near the mirror diode density
+XMGNb  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 5 uA per unit, near the mirror diode density
 XMGPa  stage  pbias   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA with XMGPb, sets the stage rise time
 XMGPb  stage  pbias   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA with XMGPa, sets the stage rise time
 XMGU   stage  EN      VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ holds COMP low while disabled
@@ -69,18 +69,18 @@ XMINV_N COMP  stage  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.5
 XMINV_P COMP  stage  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives one inv_2
 
 * wire loads
-CW1    gate_n VSS 3f
-CW2    pbias  VSS 3f
-CW3    tail_n VSS 2f
-CW4    tail_p VSS 2f
-CW5    sum_p  VSS 3f
-CW6    sum_m  VSS 3f
-CW7    fold_p VSS 2f
-CW8    fold_m VSS 2f
-CW9    mirror VSS 2f
+CW1    gate_n  VSS 3f
+CW2    pbias   VSS 3f
+CW3    tail_n  VSS 2f
+CW4    tail_p  VSS 2f
+CW5    sum_p   VSS 3f
+CW6    sum_m   VSS 3f
+CW7    fold_p  VSS 2f
+CW8    fold_m  VSS 2f
+CW9    mirror  VSS 2f
 CW10   sum_out VSS 3f
-CW13   stage  VSS 2f
-CW11   EN_B   VSS 2f
-CW12   COMP   VSS 2f
+CW11   stage   VSS 2f
+CW12   EN_B    VSS 2f
+CW13   COMP    VSS 2f
 
 .ends hm_comp

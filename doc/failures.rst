@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each failure met while designing Hunmira is kept here with its cause and
+its fix. Figures name the scratch run that gave them. Scratch runs used
+ideal bias sources unless the note says otherwise.
+
+1. Slope of the first core too low
+----------------------------------
+
+The first core (MM1 of 4 and MM2 of 5 units of W=6 L=1, Mb1 W=60 L=1,
+Mb2 W=100 L=1, Ib1 30 uA, Ib2 nulled at 47.4 uA) gave an error of +72 %
+at 5 uA and -4.6 % at 100 uA at tt, with V(IN) at 100 uA of 188 mV at ss.
+The ratio m = 5/4 was too small for Mb2's beta, so the transfer had a
+slope of about 0.91 and a large offset. The fix was a larger ratio and a
+larger Mb2 together (see note 3).
+
+2. Bandwidth lost to the shifters' gate area
+--------------------------------------------
+
+Enlarging the first core to MM1 of 8 and MM2 of 11 units with Mb2 W=200
+L=1 made the error flat (-22 % at 5 uA, -0.3 % at 100 uA) but cut the
+bandwidth to 46 MHz at tt and 39 MHz at ss. Mb2's gate-source
+capacitance sits on G, and at L=1 it was over 1 pF. Shifters and mirror
+units were moved to L=0.7, which keeps most of their output resistance
+at a half of the gate area per unit of W/L.
+
+3. Final ratio search
+---------------------
+
+With L=0.7 a random search of 60 sizings at tt (scratch run s4) found no
+point with both a flat error and 95 MHz. A directed search around the
+best (scratch run s5) gave MM1 of 4 and MM2 of 7 units of W=5.6 L=0.7,
+Mb1 of 4 and Mb2 of 8 units of W=6.95 L=0.7, Ib2 of 92.5 uA: +6 % at
+5 uA, 0.0 % at 100 uA, 124 mV at 100 uA and 107 MHz at tt, 91 MHz at ss.
+The cost is Ib2, which is above the planned 70 to 120 uA only at its
+upper end, and a power of 0.58 mW at tt.
+
+4. Core error set by VCAS
+-------------------------
+
+With a fixed VCAS the error at 50 uA moved by 11 to 20 % per volt of
+VCAS (scratch run s7), because Mb2 sat close to the edge of saturation
+at VCAS = 0.9 V. VCAS now follows a replica of G with an offset of about
+0.23 V from a res_high_po drop, which keeps Mb2 and Mc saturated at
+OUT = 0.5 V at every corner and spreads the error over -1.0 to +0.75 %.
+
+5. Enable settling of the first bias cut
+----------------------------------------
+
+The first bias cell settled in 1004 ns at ss_cold, over the 1000 ns row.
+Part of it was trapezoidal ringing in the probe currents of its own
+bench, and the rest was the gate load of 35 PMOS units of 18 um2 on one
+node. The units were cut to 9 um2, a start-up assist now pulls the unit
+gate node down until the units reach half their current, and the bias
+bench integrates with Gear. The channel's enable bench now gives 124 to
+149 ns.
+
+6. Comparator offset at the fast, hot corner
+--------------------------------------------
+
+The first complementary-pair comparator had up to 18 mV of systematic
+offset at ff_hot, because its two output mirrors saw different drain
+voltages at the trip point. The gain stage now switches at the gate
+voltage of the mirror diode, so both mirrors see matched drains. The
+offset is under 2.1 mV over the whole threshold range at every corner.
+
+7. Benches
+----------
+
+The first output resistance bench printed negative figures at OUT = 1.0
+and 1.6 V. The current moves by picoamperes there, below the default
+tolerances, so the bench now runs with tight tolerances and prints the
+magnitude. A first delay bench read the supply as a parameter inside the
+control block, which is not a vector there, and a first range bench
+compared strings as vectors; both now use the simulated supply and a
+numeric loop.

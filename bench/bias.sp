@@ -3,7 +3,7 @@ hm_bias testbench with the core at 50 uA
 * bias.sp: hm_bias driving hm_core at 50 uA
 * ----------------------------------------------------------------------------
 
-.param vout=1.3 rforce=1T
+.param vout=1.3 track=1 rforce=1T
 
 * Gear integration, because trapezoidal ringing after the EN edge leaves
 * tens of microamperes of alternating error in the probe currents.
@@ -19,7 +19,7 @@ IREF    VDD     IREF    10u
 IIN     VDD     IN      50u
 RIN     IN      0       100k
 CIN     IN      0       0.5p
-VOUT    OUTSRC  0       {vout}
+VOUT    OUTSRC  0       {track*(vdd-0.5) + (1-track)*vout}
 VPOUT   OUTSRC  OUT     0
 
 * RGF is 1 TOhm except in the compliance run, where 1 mOhm holds G at
@@ -37,7 +37,7 @@ XCORE   IN OUT G X2 VCAS 0                  hm_core
 
 .control
 * transmission at the resistor's operating point
-alterparam vout = {vdd-0.5}
+alterparam track = 1
 reset
 op
 if length(i(vpout)) > 0
@@ -60,6 +60,7 @@ end
 
 * cascode margins against OUT
 foreach level 0.5 1.0 1.6
+  alterparam track = 0
   alterparam vout = $level
   reset
   op
@@ -79,7 +80,7 @@ foreach level 0.5 1.0 1.6
 end
 
 * Ib1 with core node G forced to 0.9 V
-alterparam vout = {vdd-0.5}
+alterparam track = 1
 alterparam rforce = 1m
 reset
 op
@@ -90,7 +91,7 @@ end
 alterparam rforce = 1T
 
 * EN low, then rising at 300 ns
-alterparam vout = {vdd-0.5}
+alterparam track = 1
 reset
 op
 if length(i(vpib2)) > 0

@@ -10,6 +10,7 @@ ac dec 50 100k 3g
 let gain = mag(i(VPR))
 let gain_dc = gain[0]
 let gain_max = vecmax(gain)
+let f3db = -1
 meas ac f3db when gain = gain_dc*0.70710678 fall=1
 if f3db > 0
   let bw_mhz = f3db/1e6

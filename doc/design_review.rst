@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan of Hunmira was reviewed before design work by reviewers who had
+only the specification and the plan. They worked concrete cases by hand
+and reported only faults they could show. A second reading of the plan
+added one case on the comparator's common mode. The table below keeps
+each fault with its failing case, its severity, the fix and the test or
+run that covers it. Figures in the last column name the run that gave
+them.
+
+1. Findings
+-----------
+
+The findings are listed below in the order of the first review, with the
+second review's case last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OUT moves from 1.01 V (ss) to 1.56 V (ff) at 50 uA. With 400 kOhm
+       of output resistance this moves Iout by 1.4 %, and the error
+       reaches -2.3 % at ss and +2.1 % at ff.
+     - Blocks the transmission error row
+     - Cascode Mc between Mb2 and OUT, gate on VCAS. The output
+       resistance budget is 2 MOhm over OUT from 1.0 to 1.6 V.
+     - dc bench at every corner. rout bench, which also prints rout at
+       OUT = 1.0 V and 1.6 V, held to 2 MOhm by own rows.
+   * - 2
+     - OUT is a gain node, so Mb2's gate-drain capacitance would reach G
+       about eleven times and cut the bandwidth at tt from about 185 MHz
+       to 113 to 147 MHz. A run with OUT held hides it.
+     - Degrades bandwidth margin
+     - The same cascode keeps Mb2's drain off OUT.
+     - bw bench with hm_iv on OUT at every corner, and the bw_held
+       bench with OUT at AC ground. Scratch runs of both benches gave
+       102.5 MHz loaded against 123.5 MHz held at tt, and 82.8 MHz
+       against 101.9 MHz at ss. The sign-off run records both at
+       every corner.
+   * - 3
+     - The mirror area that mismatch needs puts 0.3 to 0.7 pF on G and
+       drops the ss bandwidth to 45 to 77 MHz. Holding G at 160 fF
+       leaves a mismatch sigma of 2.3 to 3.5 %.
+     - Blocks bandwidth or the mismatch row
+     - Mirror and shifters at L=0.7, MM1 of 15.7 um2 and MM2 of
+       27.4 um2, gm,b1 of 0.54 mS at Ib1 = 30 uA. The 100 MHz stretch
+       row is at risk away from tt.
+     - 30-sample dc run at tt, and the bw bench at every corner.
+   * - 4
+     - V(IN) at 100 uA rises about 1.3 times from tt to ss, so 150 mV at
+       tt becomes 196 to 203 mV at ss.
+     - Blocks the input voltage row
+     - Target of 140 mV at tt. The design gives 123 mV at tt and
+       149 mV at ss (scratch runs of the vin bench).
+     - vin bench at every corner.
+   * - 5
+     - A pole and zero fitted from the whole-channel AC response rebuild
+       the transistor figure and cannot fail. Taking the source's 0.5 pF
+       out and back in counts it twice.
+     - Blocks the model bandwidth row
+     - The model predicts the pole and zero from operating-point values
+       and node capacitances, and fits nothing from the AC response it
+       is compared with.
+     - Model bench, not built yet and listed as pending.
+   * - 6
+     - At 50 uA the comparator sits on its trip point, and the second
+       stage, output inverter and load idle near mid-rail, for 0.71 to
+       0.92 mW in all.
+     - Can block the power row
+     - The power bench holds COMP high (VTH 0.2 V above SNS) and then
+       low, and prints the larger power.
+     - power bench at tt.
+   * - 7
+     - The plan's Ib2 was low by its own relation, so the tt total was
+       0.57 to 0.68 mW.
+     - Degrades power margin
+     - Ib2 is 92.5 uA, inside the corrected 70 to 120 uA. The power
+       bench gives 0.58 mW at tt (scratch run).
+     - power bench at tt.
+   * - 8
+     - The delay bench sets VTH to V(SNS) at 50 uA, about 1.07 V at
+       ss_cold, where an NMOS pair's Vgs of 0.83 V leaves the tail
+       0.09 V of headroom.
+     - Degrades delay margin at ss_cold
+     - Complementary low-threshold input pairs (see case 12).
+     - delay and main benches at ss_cold, and the comp bench at
+       VTH = 0.45 V, 1.0 V and VDD - 0.1 V at every corner.
+   * - 9
+     - With EN low the bench still forces IREF and Iin, so no 1 uA
+       supply current can be shown, and IN settles at Iin times
+       100 kOhm (1 V at 10 uA).
+     - Cosmetic
+     - EN low shunts IREF and pulls G, NBIAS and VCAS low and the PMOS
+       gates high. IN is not held while disabled. The disabled current
+       is stated without the bench sources.
+     - enable bench, starting with EN low and 10 uA at IN. The bias
+       and comp benches print the disabled current of their cells.
+   * - 10
+     - Offsetting the shunt loss at 50 uA alone leaves +11 % at 5 uA.
+     - Cosmetic
+     - m = 7/4 sets the slope and Ib2 the offset. The error at 5 uA
+       still spreads from -26 % to +53 % over corners, because Mb2
+       enters weak inversion there.
+     - dc bench, which prints the error at 5 and 100 uA. The model's
+       transfer curve is not built yet.
+   * - 11
+     - Mb2 is in weak inversion at low current, so MM2 leaves triode
+       below about 20 uA.
+     - Cosmetic
+     - Report the region of both mirror devices over the DC sweep.
+     - Model bench DC sweep, not built yet and listed as pending.
+   * - 12
+     - At ss_cold, 1.62 V and R = 12 kOhm, an 80 uA threshold puts VTH
+       at 0.66 V. A step from 10 to 90 uA takes SNS to 0.54 V, and an
+       NMOS pair needing about 0.93 V of common mode is nearly off.
+       Every locked row passes, because they use 50 uA thresholds.
+     - Blocks the function at high thresholds
+     - hm_comp has complementary nfet_01v8_lvt and pfet_01v8_lvt
+       pairs whose currents are summed. VTH works from 0.40 V to
+       VDD - 0.03 V.
+     - range bench at every corner, with delay and COMP edges against
+       10 uA and 80 uA thresholds, held by own rows (15 ns, two
+       edges). Scratch runs gave 7.2 ns against 80 uA at ss_cold.

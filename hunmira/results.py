@@ -54,7 +54,8 @@ def table(rows, limits):
             continue
         where, value = worst([(r["where"], r["value"]) for r in picked], direction(limit))
         source = next(r for r in picked if r["where"] == where)
-        lines.append(f"| {name} | {limit['text']} | {value:.4g} {source['unit']} | {where} | {source['netlist']} |")
+        shown = f"{value:.4g} {source['unit']}".strip()
+        lines.append(f"| {name} | {limit['text']} | {shown} | {where} | {source['netlist']} |")
     return "\n".join(lines)
 
 

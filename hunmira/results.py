@@ -25,24 +25,22 @@ def read_values(path):
     return rows
 
 
-def worst(values, direction):
-    """The (where, value) pair farthest in the failing direction.
-
-    direction is "max" for an upper limit, "min" for a lower limit and
-    "abs" for a two-sided limit centred on zero.
-    """
+def worst(values, minimum=None, maximum=None):
+    """The (where, value) pair with the least margin to its limits."""
     if not values:
         raise ValueError("no values to pick from")
-    key = {"max": lambda item: item[1],
-           "min": lambda item: -item[1],
-           "abs": lambda item: abs(item[1])}[direction]
-    return max(values, key=key)
+    if minimum is None and maximum is None:
+        raise ValueError("a row needs a minimum, a maximum or both")
 
+    def margin(item):
+        room = []
+        if minimum is not None:
+            room.append(item[1] - minimum)
+        if maximum is not None:
+            room.append(maximum - item[1])
+        return min(room)
 
-def direction(row):
-    if "min" in row and "max" in row:
-        return "abs"
-    return "max" if "max" in row else "min"
+    return min(values, key=margin)
 
 
 def table(rows, limits):
@@ -52,7 +50,7 @@ def table(rows, limits):
         if not picked:
             lines.append(f"| {name} | {limit['text']} | not run | | |")
             continue
-        where, value = worst([(r["where"], r["value"]) for r in picked], direction(limit))
+        where, value = worst([(r["where"], r["value"]) for r in picked], limit.get("min"), limit.get("max"))
         source = next(r for r in picked if r["where"] == where)
         shown = f"{value:.4g} {source['unit']}".strip()
         lines.append(f"| {name} | {limit['text']} | {shown} | {where} | {source['netlist']} |")

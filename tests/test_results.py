@@ -10,24 +10,33 @@ from hunmira import results
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_upper_limit_either_order(order):
     values = [("tt", 120.0), ("ss", 150.0), ("ff", 100.0)][::order]
-    assert results.worst(values, "max") == ("ss", 150.0)
+    assert results.worst(values, maximum=200) == ("ss", 150.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_lower_limit_either_order(order):
     values = [("tt", 90.0), ("ss", 61.0), ("ff", 120.0)][::order]
-    assert results.worst(values, "min") == ("ss", 61.0)
+    assert results.worst(values, minimum=50) == ("ss", 61.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_two_sided_keeps_sign(order):
     values = [("tt", 0.2), ("ss", -1.3), ("ff_hot", 1.1)][::order]
-    assert results.worst(values, "abs") == ("ss", -1.3)
+    assert results.worst(values, -2, 2) == ("ss", -1.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_off_centre_band(order):
+    # a band of 2 to 4: 3.9 has less room than 2.2
+    values = [("tt", 2.2), ("ff", 3.9), ("ss", 3.0)][::order]
+    assert results.worst(values, 2, 4) == ("ff", 3.9)
 
 
 def test_empty_pick_fails():
     with pytest.raises(ValueError):
-        results.worst([], "max")
+        results.worst([], maximum=1)
+    with pytest.raises(ValueError):
+        results.worst([("tt", 1.0)])
 
 
 def test_missing_and_garbled_values(tmp_path):

@@ -5,33 +5,37 @@
 IIN   VDD  IN   50u
 VTHS  VTHS 0    {vdd-1}
 VENS  VENS 0    {vdd}
-VHOLD SNS  0    {vout}
+VHOLD SNS  0    dc {vout} ac 1
 
-.option reltol=1e-9 abstol=1e-18 gmin=1e-15
-
-* Each figure is dV/dI over +/-25 mV around the held level. The tight
-* tolerances are needed because the current moves by picoamperes. Where
-* the conductance sits within picoamperes per volt of zero its sign is
-* noise, so the magnitude is taken.
+* Each figure is 1/Re(Iout) for 1 V of AC on the held node at 1 kHz. The
+* held level is set through a vector, because alterparam takes only the
+* first token of an expression, and a level that the run did not hold
+* prints no figure.
 .control
 foreach level 0.5 1.0 1.6
-  alterparam vout = $level - 0.025
+  let setting = $level
+  alterparam vout = $&setting
   reset
   op
-  let current = i(VPR)
-  set ilow = $&current
-  alterparam vout = $level + 0.025
-  reset
-  op
-  let rout = 0.05/abs(i(VPR) - $ilow)/1000
-  if $level = 0.5
-    echo "rout_kohm = $&rout"
-  end
-  if $level = 1.0
-    echo "rout_1v0_kohm = $&rout"
-  end
-  if $level = 1.6
-    echo "rout_1v6_kohm = $&rout"
+  let held = v(OUT)
+  let slip = abs(held - setting)
+  set held = $&held
+  set slip = $&slip
+  ac lin 1 1k 1k
+  let conductance = real(i(VPR))
+  if $slip < 1e-3
+    if conductance > 0
+      let rout = 1/conductance/1000
+      set suffix = ""
+      if $level = 1.0
+        set suffix = "_1v0"
+      end
+      if $level = 1.6
+        set suffix = "_1v6"
+      end
+      echo "rout{$suffix}_kohm = $&rout"
+      echo "held{$suffix}_v = $held"
+    end
   end
 end
 .endc

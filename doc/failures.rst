@@ -68,10 +68,19 @@ offset is under 2.1 mV over the whole threshold range at every corner.
 7. Benches
 ----------
 
-The first output resistance bench printed negative figures at OUT = 1.0
-and 1.6 V. The current moves by picoamperes there, below the default
-tolerances, so the bench now runs with tight tolerances and prints the
-magnitude. A first delay bench read the supply as a parameter inside the
-control block, which is not a vector there, and a first range bench
-compared strings as vectors; both now use the simulated supply and a
-numeric loop.
+The first output resistance bench stepped the held level with
+``alterparam vout = $level - 0.025``. ngspice takes only the first token
+of that expression, so both operating points held OUT at the same level,
+and the printed 1.0e6 to 1.8e7 kOhm was solver noise whose random sign
+was hidden by taking the magnitude. Tightening the tolerances, as first
+tried, did not help. The bench now applies 1 V of AC at 1 kHz on the
+held node and prints 1/Re(Iout), with each level set through a vector,
+printed as held, and checked against its setting. It gives 7.34, 19.0
+and 22.9 MOhm at OUT = 0.5, 1.0 and 1.6 V at tt (signoff sim of the rout
+bench), and a DC step of +/-25 mV around 0.5 V at ff_hot gives 3.96
+MOhm against the AC figure of 4.05 MOhm (scratch run of the same deck).
+
+A first delay bench read the supply as a parameter inside the control
+block, which is not a vector there, and a first range bench compared
+strings as vectors. Both now use the simulated supply and a numeric
+loop.

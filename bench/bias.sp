@@ -3,7 +3,7 @@ hm_bias testbench with the core at 50 uA
 * bias.sp: hm_bias driving hm_core at 50 uA
 * ----------------------------------------------------------------------------
 
-.param vout=1.3 track=1 rforce=1T
+.param rforce=1T
 
 * Gear integration, because trapezoidal ringing after the EN edge leaves
 * tens of microamperes of alternating error in the probe currents.
@@ -19,7 +19,7 @@ IREF    VDD     IREF    10u
 IIN     VDD     IN      50u
 RIN     IN      0       100k
 CIN     IN      0       0.5p
-VOUT    OUTSRC  0       {track*(vdd-0.5) + (1-track)*vout}
+VOUT    OUTSRC  0       {vdd-0.5}
 VPOUT   OUTSRC  OUT     0
 
 * RGF is 1 TOhm except in the compliance run, where 1 mOhm holds G at
@@ -37,8 +37,6 @@ XCORE   IN OUT G X2 VCAS 0                  hm_core
 
 .control
 * transmission at the resistor's operating point
-alterparam track = 1
-reset
 op
 if length(i(vpout)) > 0
   let ib1_ua = i(vpib1)*1e6
@@ -58,29 +56,7 @@ if length(i(vpout)) > 0
   echo "vout_v = $&v(outsrc)"
 end
 
-* cascode margins against OUT
-foreach level 0.5 1.0 1.6
-  alterparam track = 0
-  alterparam vout = $level
-  reset
-  op
-  if length(i(vpout)) > 0
-    let mb2_margin = (@m.xcore.xmb2a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmb2a.msky130_fd_pr__nfet_01v8[vdsat])*1000
-    let mc_margin  = (@m.xcore.xmca.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmca.msky130_fd_pr__nfet_01v8[vdsat])*1000
-    set suffix = ""
-    if $level = 1.0
-      set suffix = "_1v0"
-    end
-    if $level = 1.6
-      set suffix = "_1v6"
-    end
-    echo "mb2_margin{$suffix}_mv = $&mb2_margin"
-    echo "mc_margin{$suffix}_mv = $&mc_margin"
-  end
-end
-
 * Ib1 with core node G forced to 0.9 V
-alterparam track = 1
 alterparam rforce = 1m
 reset
 op
@@ -91,7 +67,6 @@ end
 alterparam rforce = 1T
 
 * EN low, then rising at 300 ns
-alterparam track = 1
 reset
 op
 if length(i(vpib2)) > 0

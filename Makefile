@@ -7,22 +7,33 @@ CONFIG := signoff/hunmira.toml
 B ?= main
 C ?= tt
 
-.PHONY: tables size bench signoff test layout model datasheet
+PACKAGES := numpy scipy matplotlib pytest gdstk
 
-tables:
+.PHONY: tables size bench signoff mismatch test layout model datasheet
+
+# Python packages, once a build folder
+build/packages.stamp:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	@mkdir -p build && touch $@
+
+tables: build/packages.stamp
 	$(PYTHON) -m hunmira.tables --out build/tables
 
 size: tables
 	$(PYTHON) -m hunmira.size --tables build/tables --ip ip
 	$(PYTHON) ip/hm_bias_gen.py
 
-bench:
+bench: build/packages.stamp
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
 signoff:
 	signoff run $(CONFIG)
 
-test:
+# 200 mismatch samples of the transmission error at tt, outside CI
+mismatch: build/packages.stamp
+	signoff sim $(CONFIG) dc --corner tt --samples 200 -j 2 --out build/mismatch
+
+test: build/packages.stamp
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 

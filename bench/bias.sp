@@ -30,7 +30,7 @@ RGF     GF      G       {rforce}
 * ----------------------------------------------------------------------------
 * Bias and core
 * ----------------------------------------------------------------------------
-XBIAS   VDD 0 EN IREF IB1 IB2 VCAS NBIAS    hm_bias
+XBIAS   VDD 0 EN IREF IB1 IB2 VCAS NBIAS IN hm_bias
 VPIB1   IB1     G       0
 VPIB2   IB2     X2      0
 XCORE   IN OUT G X2 VCAS 0                  hm_core

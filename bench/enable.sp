@@ -1,37 +1,97 @@
-* enable: settling after EN rises with 10 uA at IN
+channel enable testbench
+* ----------------------------------------------------------------------------
+* enable.sp: start-up after EN rises, and the disabled IN clamp
+* ----------------------------------------------------------------------------
+
 .include bench/fixture.spice
 
-* EN rises at 100 ns with a 1 ns edge. SNS has settled when it last
-* leaves the band of 1 % around its value at 2.1 us.
-IIN   VDD  IN   10u
+* The operating points hold EN at en times VDD. The transient starts with
+* EN low and raises it at 100 ns with a 1 ns edge.
+.param iin=10u en=1
+IIN   VDD  IN   {iin}
 VTHS  VTHS 0    {vdd-0.5}
-VENS  VENS 0    pwl(0 0 100n 0 101n {vdd})
+VENS  VENS 0    dc {en*vdd} pwl(0 0 100n 0 101n {vdd})
 
 .control
+* ----------------------------------------------------------------------------
+* Clamp leakage, enabled at 5 uA
+* ----------------------------------------------------------------------------
+* The drain junction's reverse current is added to the channel current,
+* because both leave IN through the clamp.
+alterparam iin=5u
+alterparam en=1
+reset
+op
+if v(xdut.xbias.en_b) < 0.1
+  let leak = @m.xdut.xbias.xmclamp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xbias.xmclamp.msky130_fd_pr__nfet_01v8[ibd]
+  let clamp_leakage_pct = leak/5u*100
+  let leak_pa = leak*1e12
+  echo "clamp_leak_pa = $&leak_pa"
+  echo "clamp_leakage_pct = $&clamp_leakage_pct"
+end
+
+* ----------------------------------------------------------------------------
+* Disabled input, 100 uA
+* ----------------------------------------------------------------------------
+alterparam iin=100u
+alterparam en=0
+reset
+op
+if v(xdut.xbias.en_b) > v(VDD)/2
+  let vin_off_100u_mv = v(IN)*1000
+  echo "vin_off_100u_mv = $&vin_off_100u_mv"
+end
+
+* ----------------------------------------------------------------------------
+* Final Iout, enabled at 10 uA
+* ----------------------------------------------------------------------------
+alterparam iin=10u
+alterparam en=1
+reset
+op
+let iout_final = i(VPR)
+set iout_final = $&iout_final
+let iout_final_ua = iout_final*1e6
+echo "iout_final_ua = $&iout_final_ua"
+
+* ----------------------------------------------------------------------------
+* EN rising
+* ----------------------------------------------------------------------------
+reset
 tran 1n 2.1u
 let half = v(VDD)[0]/2
-let final = v(SNS)[length(v(SNS))-1]
-let upper = final*1.01
-let lower = final*0.99
 
-let t_upper = 0
-let t_lower = 0
-meas tran t_upper when v(SNS) = upper cross=LAST
-meas tran t_lower when v(SNS) = lower cross=LAST
-let t_sense = max(t_upper, t_lower)
+let vin_off = -1
+meas tran vin_off avg v(IN) from=50n to=99n
+if vin_off > 0
+  let vin_off_mv = vin_off*1000
+  echo "vin_off_mv = $&vin_off_mv"
+end
 
-* COMP must end low; its last falling edge, if any, also counts.
+* Iout settles when it last leaves the band of 1 % around the operating
+* point. The end of the run must agree with it, or the run was too short.
+let iout_end = -1
+meas tran iout_end avg i(VPR) from=2u to=2.1u
+let end_error_pct = (iout_end/$iout_final - 1)*100
+echo "iout_end_error_pct = $&end_error_pct"
+let deviation = abs(i(VPR)/$iout_final - 1)
+let t_iout = 0
+meas tran t_iout when deviation=0.01 cross=LAST
+
+* COMP must end low, and its last falling edge also counts.
 let t_comp = 0
 meas tran comp_peak max v(COMP) from=100n to=2.1u
 if comp_peak > half
-  meas tran t_comp when v(COMP) = half fall=LAST
+  meas tran t_comp when v(COMP)=half fall=LAST
 end
 let comp_end = v(COMP)[length(v(COMP))-1]
 
-if t_sense > 100n
-  if comp_end < half
-    let settle_ns = (max(t_sense, t_comp) - 100.5n)*1e9
-    echo "settle_ns = $&settle_ns"
+if t_iout > 100.5n
+  if abs(end_error_pct) < 0.5
+    if comp_end < half
+      let settle_ns = (max(t_iout, t_comp) - 100.5n)*1e9
+      echo "settle_ns = $&settle_ns"
+    end
   end
 end
 .endc

@@ -75,3 +75,38 @@ magnitude. A first delay bench read the supply as a parameter inside the
 control block, which is not a vector there, and a first range bench
 compared strings as vectors; both now use the simulated supply and a
 numeric loop.
+
+8. Input overstress while disabled
+----------------------------------
+
+With EN low the core is unbiased, so the source current could flow only
+into the source's own 100 kOhm, and IN rose to Iin x 100 kOhm, 5 V at
+50 uA, far over the 1.8 V rating of MM1's drain. hm_bias now has an IN
+port and a clamp MCLAMP (nfet_01v8, W=1.8 L=0.5) from IN to VSS with its
+gate on EN_B. In signoff sim runs of the enable bench at every corner,
+IN stays at 77 mV (ff) to 229 mV (ss) with EN low and 100 uA from the
+source, and with EN high at 5 uA the clamp leaks at most 44 pA (ff_hot),
+0.0009 % of the signal. The device alone
+adds 1.4 to 1.8 fF to IN (scratch run c1, drain at 0.1 V). W=1.5 gave
+290 mV at ss and W=2 gave 2.0 fF at ss in the same run.
+
+The clamp is released together with EN, about 80 ns before the core
+takes the source current. IN then rises on the source's 0.5 pF and the
+core's input capacitance, to 0.74 V (ss) and 0.77 V (tt) with the
+bench's 10 uA (scratch run c2) and to 7.3 to 7.8 V over the corners with
+100 uA (scratch run c3). This is not fixed. A clamp gate from a NAND of
+EN and PROBE, which holds the clamp until the bias units reach half their
+current, cut the peak at 100 uA to 2.7 to 2.9 V in scratch run c4, which
+is still over the rating.
+
+9. Enable settling read on the sense node
+-----------------------------------------
+
+The enable bench took settling from V(SNS) to within 1 % of its final
+value. At 10 uA that band is about 15 mV, or about 17 % of Iout, so the
+figure (123 to 150 ns over the corners in signoff sim runs of commit
+ab1e1d4) said little about Iout. The bench now takes the last time that
+Iout, the probe current i(VPR), leaves a band of 1 % around its
+operating point with EN high, and requires the end of the run to agree
+with that point within 0.5 %. With the clamp and the route loads it
+gives 158 ns (ff_hot) to 218 ns (ss).

@@ -2,7 +2,7 @@
 * hm_bias.spice: bias cell, written by hm_bias_gen.py
 * ----------------------------------------------------------------------------
 
-.subckt hm_bias VDD VSS EN IREF IB1 IB2 VCAS NBIAS
+.subckt hm_bias VDD VSS EN IREF IB1 IB2 VCAS NBIAS IN
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -16,6 +16,7 @@ XMOFFG      IB1     EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1      l
 XMOFFCP     VCP     EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ cascodes start fully on
 XMOFFPG     PGATE   EN      VDD     VDD  sky130_fd_pr__pfet_01v8      w=2      l=0.5   ad=0.58     as=0.58     pd=4.58     ps=4.58     $ unit gates high when off
 XMOFFLD     LOAD    EN      VDD     VDD  sky130_fd_pr__pfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ amplifier load gate high when off
+XMCLAMP     IN      EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1.8    l=0.5   ad=0.522    as=0.522    pd=4.18     ps=4.18     $ W: 229 mV at 100 uA (ss), 1.8 fF at most. L: 44 pA at ff_hot
 XMOFFPR     PROBE   EN      VDD     VDD  sky130_fd_pr__pfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ assist idle when off
 
 * ----------------------------------------------------------------------------
@@ -222,5 +223,10 @@ CWREPG      REPG    VSS  3f
 CWPROBE     PROBE   VSS  2f
 CWASSIST    ASSIST  VSS  2f
 CWASRC      ASRC    VSS  2f
+
+* routes to hm_core (G, X2 and the IN pin with the clamp)
+CWIB1       IB1     VSS  10f
+CWIB2       IB2     VSS  5f
+CWIN        IN      VSS  10f
 
 .ends hm_bias

@@ -21,6 +21,7 @@ P = dict(
     prn_w=1.0, prn_l=4.0,           # probe sink, half a unit
     as_w=2.0, as_l=0.5,             # assist switch
     asl_w=4.0, asl_l=1.0,           # assist current limit from NBIAS
+    clamp_w=1.8, clamp_l=0.5,       # IN clamp while disabled
     n_ref=4, n_ib1=12, n_ib2=37, n_rg=3, n_ri=5,
 )
 for arg in sys.argv[1:]:
@@ -75,7 +76,7 @@ min1_gate = "COPY"
 
 L = []
 L += rule("hm_bias.spice: bias cell, written by hm_bias_gen.py")
-L += ["", ".subckt hm_bias VDD VSS EN IREF IB1 IB2 VCAS NBIAS", ""]
+L += ["", ".subckt hm_bias VDD VSS EN IREF IB1 IB2 VCAS NBIAS IN", ""]
 
 L += rule("Enable")
 L += [mos("MINVP", "EN_B", "EN", "VDD", "VDD", "pfet_01v8", 1, 0.15, "logic only"),
@@ -86,7 +87,9 @@ L += [mos("MINVP", "EN_B", "EN", "VDD", "VDD", "pfet_01v8", 1, 0.15, "logic only
       mos("MOFFG", "IB1", "EN_B", "VSS", "VSS", "nfet_01v8", 1, 0.5, "core node G low when off"),
       mos("MOFFCP", "VCP", "EN_B", "VSS", "VSS", "nfet_01v8", 1, 0.5, "cascodes start fully on"),
       mos("MOFFPG", "PGATE", "EN", "VDD", "VDD", "pfet_01v8", 2, 0.5, "unit gates high when off"),
-      mos("MOFFLD", "LOAD", "EN", "VDD", "VDD", "pfet_01v8", 1, 0.5, "amplifier load gate high when off")]
+      mos("MOFFLD", "LOAD", "EN", "VDD", "VDD", "pfet_01v8", 1, 0.5, "amplifier load gate high when off"),
+      mos("MCLAMP", "IN", "EN_B", "VSS", "VSS", "nfet_01v8", P["clamp_w"], P["clamp_l"],
+          "W: 229 mV at 100 uA (ss), 1.8 fF at most. L: 44 pA at ff_hot")]
 if P["assist"]:
     L += [mos("MOFFPR", "PROBE", "EN", "VDD", "VDD", "pfet_01v8", 1, 0.5, "assist idle when off")]
 L += [""]
@@ -159,6 +162,13 @@ nets = [("EN_B", 10), ("PGATE", 20), ("LOAD", 3), ("TAIL", 3), ("COPY", 5), ("VC
 if P["assist"]:
     nets += [("PROBE", 2), ("ASSIST", 2), ("ASRC", 2)]
 for net, value in nets:
+    L += [f"CW{net:<9} {net:<7} VSS  {value}f"]
+
+# The core's own wiring comes from its extraction once it is drawn, so the
+# routes from this cell to the core are estimated here.
+routes = [("IB1", 10), ("IB2", 5), ("IN", 10)]
+L += ["", "* routes to hm_core (G, X2 and the IN pin with the clamp)"]
+for net, value in routes:
     L += [f"CW{net:<9} {net:<7} VSS  {value}f"]
 L += ["", ".ends hm_bias"]
 

@@ -16,7 +16,7 @@ VOUT    OUTSRC  0       {vout}
 VPOUT   OUTSRC  OUT     0
 
 * bias and core
-XBIAS   VDD 0 EN IREF G X2 VCAS NBIAS       hm_bias
+XBIAS   VDD 0 EN IREF G X2 VCAS NBIAS IN    hm_bias
 XCORE   IN OUT G X2 VCAS 0                  hm_core
 
 .end

@@ -14,20 +14,31 @@ VENS  VENS 0    dc {en*vdd} pwl(0 0 100n 0 101n {vdd})
 
 .control
 * ----------------------------------------------------------------------------
-* Clamp leakage, enabled at 5 uA
+* Clamp and limiter leakage, enabled at 5 and 100 uA
 * ----------------------------------------------------------------------------
 * The drain junction's reverse current is added to the channel current,
-* because both leave IN through the clamp.
-alterparam iin=5u
-alterparam en=1
-reset
-op
-if v(xdut.xbias.en_b) < 0.1
-  let leak = @m.xdut.xbias.xmclamp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xbias.xmclamp.msky130_fd_pr__nfet_01v8[ibd]
-  let clamp_leakage_pct = leak/5u*100
-  let leak_pa = leak*1e12
-  echo "clamp_leak_pa = $&leak_pa"
-  echo "clamp_leakage_pct = $&clamp_leakage_pct"
+* because both leave IN through the device. The larger share of the
+* signal is the figure.
+let clamp_leakage_pct = -1
+foreach current 5e-6 100e-6
+  let setting = $current
+  alterparam iin = $&setting
+  alterparam en=1
+  reset
+  op
+  if v(xdut.xbias.en_b) < 0.1
+    let clamp = @m.xdut.xbias.xmclamp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xbias.xmclamp.msky130_fd_pr__nfet_01v8[ibd]
+    let limit = @m.xdut.xbias.xmlimit.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xbias.xmlimit.msky130_fd_pr__nfet_01v8[ibd]
+    let share = (clamp + limit)/setting*100
+    let leak_pa = (clamp + limit)*1e12
+    echo "leak_{$current}_pa = $&leak_pa"
+    set share = $&share
+    let clamp_leakage_pct = max($share, $&clamp_leakage_pct)
+    set clamp_leakage_pct = $&clamp_leakage_pct
+  end
+end
+if $clamp_leakage_pct > 0
+  echo "clamp_leakage_pct = $clamp_leakage_pct"
 end
 
 * ----------------------------------------------------------------------------
@@ -93,6 +104,19 @@ if t_iout > 100.5n
       echo "settle_ns = $&settle_ns"
     end
   end
+end
+
+* ----------------------------------------------------------------------------
+* EN rising at 100 uA
+* ----------------------------------------------------------------------------
+alterparam iin=100u
+reset
+tran 1n 600n
+let vin_peak = -1
+meas tran vin_peak max v(IN) from=100n to=600n
+if vin_peak > 0
+  let vin_enable_peak_mv = vin_peak*1000
+  echo "vin_enable_peak_mv = $&vin_enable_peak_mv"
 end
 .endc
 .end

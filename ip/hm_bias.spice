@@ -20,6 +20,15 @@ XMCLAMP     IN      EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1.8    l
 XMOFFPR     PROBE   EN      VDD     VDD  sky130_fd_pr__pfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ assist idle when off
 
 * ----------------------------------------------------------------------------
+* Input limiter
+* ----------------------------------------------------------------------------
+* The clamp lets go of IN with EN, about 80 ns before the core takes the
+* source current, and the source would charge IN towards 10 V in that
+* time. The diode holds IN below 1.2 V until G is up, and at the working
+* level of IN (under 0.2 V) it leaks a few nanoamperes at most.
+XMLIMIT     IN      IN      VSS     VSS  sky130_fd_pr__nfet_01v8      w=2      l=0.5   ad=0.58     as=0.58     pd=4.58     ps=4.58     $ 1.13 V at 100 uA (ss), 3 nA at 100 uA (ff_hot)
+
+* ----------------------------------------------------------------------------
 * Reference
 * ----------------------------------------------------------------------------
 XMREF       IREF    NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8      w=2      l=1     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ comparator mirror unit, keep

@@ -22,6 +22,7 @@ P = dict(
     as_w=2.0, as_l=0.5,             # assist switch
     asl_w=4.0, asl_l=1.0,           # assist current limit from NBIAS
     clamp_w=1.8, clamp_l=0.5,       # IN clamp while disabled
+    limit_w=2.0, limit_l=0.5,       # IN limiter while the core starts
     n_ref=4, n_ib1=12, n_ib2=37, n_rg=3, n_ri=5,
 )
 for arg in sys.argv[1:]:
@@ -93,6 +94,15 @@ L += [mos("MINVP", "EN_B", "EN", "VDD", "VDD", "pfet_01v8", 1, 0.15, "logic only
 if P["assist"]:
     L += [mos("MOFFPR", "PROBE", "EN", "VDD", "VDD", "pfet_01v8", 1, 0.5, "assist idle when off")]
 L += [""]
+
+L += rule("Input limiter")
+L += ["* The clamp lets go of IN with EN, about 80 ns before the core takes the",
+      "* source current, and the source would charge IN towards 10 V in that",
+      "* time. The diode holds IN below 1.2 V until G is up, and at the working",
+      "* level of IN (under 0.2 V) it leaks a few nanoamperes at most."]
+L += [mos("MLIMIT", "IN", "IN", "VSS", "VSS", "nfet_01v8", P["limit_w"], P["limit_l"],
+          "1.13 V at 100 uA (ss), 3 nA at 100 uA (ff_hot)"),
+      ""]
 
 L += rule("Reference")
 L += [mos("MREF", "IREF", "NBIAS", "VSS", "VSS", "nfet_01v8", 2, 1, "comparator mirror unit, keep"),

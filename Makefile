@@ -26,7 +26,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
+layout:
+	$(PYTHON) layout/hm_core.py
+	signoff extract signoff/hm_core.toml hm_core
+
 # not built yet, listed in signoff/pending
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1

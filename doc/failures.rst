@@ -75,3 +75,16 @@ magnitude. A first delay bench read the supply as a parameter inside the
 control block, which is not a vector there, and a first range bench
 compared strings as vectors; both now use the simulated supply and a
 numeric loop.
+
+8. Contacts off the grid in the drawn core
+------------------------------------------
+
+The first layout script was clean at the committed sizes, but a scratch
+run with w_mirror = 6.00 and w_cascode = 12.40 in a copy of the project
+gave 255 DRC errors in the ring and the contact columns (licon.2, licon.3,
+ct.1, mcon.2). A column of contacts centred on a half-grid point had each
+edge rounded to the 5 nm grid on its own, so some contacts came out
+0.165 um wide and some spacings short. The script now rounds the first
+centre of each row of contacts once and steps from it by whole grid
+units. A second scratch run over four sets of widths and two sets of
+lengths was clean in both decks and matched in LVS.

@@ -47,11 +47,4 @@ XMcb  OUT VCAS Y2  VSS sky130_fd_pr__nfet_01v8 w={w_cascode} l=0.5 ad={0.29*w_ca
 XMcc  OUT VCAS Y2  VSS sky130_fd_pr__nfet_01v8 w={w_cascode} l=0.5 ad={0.29*w_cascode} as={0.29*w_cascode} pd={2*w_cascode+0.58} ps={2*w_cascode+0.58}
 XMcd  OUT VCAS Y2  VSS sky130_fd_pr__nfet_01v8 w={w_cascode} l=0.5 ad={0.29*w_cascode} as={0.29*w_cascode} pd={2*w_cascode+0.58} ps={2*w_cascode+0.58}
 
-* estimated wire loads
-CWIN   IN   VSS 20f
-CWG    G    VSS 20f
-CWX2   X2   VSS 10f
-CWY2   Y2   VSS 5f
-CWOUT  OUT  VSS 10f
-
 .ends hm_core

@@ -1,0 +1,466 @@
+# ----------------------------------------------------------------------------
+# hm_core.py: draws the mirror core from its schematic
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+SCHEMATIC = Path("ip/hm_core.spice")
+OUTPUT = Path("build/layout/hm_core.gds")
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+# GDS layer and datatype, from $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
+LAYER = {
+    "diff":     (65, 20),
+    "tap":      (65, 44),
+    "nsdm":     (93, 44),
+    "psdm":     (94, 20),
+    "poly":     (66, 20),
+    "licon":    (66, 44),
+    "npc":      (95, 20),
+    "li":       (67, 20),
+    "mcon":     (67, 44),
+    "met1":     (68, 20),
+    "via":      (68, 44),
+    "met2":     (69, 20),
+    "boundary": (235, 4),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16)}
+
+# ----------------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------------
+
+# Minimum values in um, from the drc section of
+# $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+DIFF_SPACE      = 0.27    # diff/tap.3
+POLY_SPACE      = 0.21    # poly.2
+POLY_ENDCAP     = 0.13    # poly.8
+CONT            = 0.17    # licon.1, mcon.1
+LICON_SPACE     = 0.17    # licon.2
+LICON_GATE      = 0.055   # licon.11
+DIFF_LICON      = 0.06    # licon.5c
+POLY_LICON      = 0.08    # licon.8a
+POLY_LICON_SIDE = 0.05    # licon.8
+PC_DIFF         = 0.19    # licon.14
+TAP_LICON       = 0.12    # licon.7
+NPC_LICON       = 0.10    # NPC grown around poly contacts
+LI_LICON        = 0.08    # li.5
+LI_SPACE        = 0.17    # li.3
+MCON_SPACE      = 0.19    # mcon.2
+M1_MCON         = 0.06    # met1.5
+VIA             = 0.15    # via.1a
+VIA_END         = 0.085   # via.5a, met2.5
+VIA_SIDE        = 0.055   # via.4a, met2.4
+METAL_SPACE     = 0.14    # met1.2, met2.2
+IMPLANT         = 0.125   # nsdm and psdm enclosure of diffusion
+
+GRID = 0.005
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+# Common-centroid rows, left to right; "-" is an end dummy
+MIRROR_ROW = "-BBABABABABB-"
+SHIFTER_ROW = "-DDCDCDDCDCDD-"
+SLOT_DEVICE = {"A": "MM1", "B": "MM2", "C": "Mb1", "D": "Mb2"}
+
+# drain, gate, source of each device in the schematic
+TERMINALS = {
+    "MM1": ("IN", "G", "VSS"),
+    "MM2": ("X2", "G", "VSS"),
+    "Mb1": ("G", "G", "IN"),
+    "Mb2": ("Y2", "G", "X2"),
+    "Mc":  ("OUT", "VCAS", "Y2"),
+}
+
+STRIP = VIA + 2 * VIA_SIDE            # metal1 strap over a contact column
+BUS = 0.30                            # metal2 bus width
+RING = CONT + 2 * TAP_LICON           # p-tap ring width
+RING_GAP = 0.60                       # device diffusion to ring
+BUS_PITCH = 0.45
+GATE_GAP = 0.50                       # upper bus to the G strap
+G_TO_SHIFTER = 0.36                   # G strap to the shifter diffusion
+DUMMY_CONTACT = 0.36                  # diffusion edge to a dummy's gate contact
+EXIT = 0.55                           # diffusion edge to the bus beyond it
+STRAP = CONT + 0.06                   # li strap over a row of gate contacts
+PAD = 0.32                            # metal1 pad under the VCAS via
+RING_MARGIN = 0.45                    # outermost bus to the ring
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def ceil_to(value, step):
+    return snap(math.ceil(value / step - 1e-9) * step)
+
+
+def spread(start, stop, size, step):
+    """Centres of contacts of one size, as many as fit from start to stop, centred."""
+    count = max(1, int((stop - start - size) // step) + 1)
+    first = snap((start + stop) / 2 - (count - 1) * step / 2)
+    return [snap(first + index * step) for index in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+def read_schematic(path):
+    params = {}
+    devices = {name: [] for name in TERMINALS}
+    sizes = {}
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].strip()
+        match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)$", line)
+        if match:
+            params[match.group(1)] = float(match.group(2))
+            continue
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        name, drain, gate, source = fields[:4]
+        device = name[1:-1]
+        if device not in TERMINALS:
+            sys.exit(f"hm_core.py: unknown instance {name}")
+        if (drain, gate, source) != TERMINALS[device]:
+            sys.exit(f"hm_core.py: {name} is not wired as {device}")
+        values = dict(field.split("=", 1) for field in fields[6:])
+        size = tuple(resolve(values[key], params) for key in ("w", "l"))
+        if sizes.setdefault(device, size) != size:
+            sys.exit(f"hm_core.py: {name} differs in size from the other {device} units")
+        devices[device].append(name)
+    for device, names in devices.items():
+        if not names:
+            sys.exit(f"hm_core.py: no {device} in {path}")
+    return devices, sizes
+
+
+def resolve(text, params):
+    text = text.strip("{}")
+    return params[text] if text in params else float(text)
+
+
+def assign(pattern, devices):
+    """Give the k-th slot of a letter to the k-th unit; empty slots are dummies."""
+    left = {letter: list(devices[SLOT_DEVICE[letter]])
+            for letter in set(pattern) - {"-"}}
+    slots = []
+    for letter in pattern:
+        names = left.get(letter)
+        if names:
+            slots.append((SLOT_DEVICE[letter], names.pop(0)))
+        else:
+            slots.append((None, None))
+    for letter, names in left.items():
+        if names:
+            sys.exit(f"hm_core.py: {len(names)} {SLOT_DEVICE[letter]} units "
+                     f"have no slot in {pattern}")
+    return slots
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        layer, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y, x0, y0, x1, y1):
+        number, datatype = PIN[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=number, datatype=datatype))
+        number, texttype = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+    def column(self, x, y0, y1, reach=None):
+        """Diffusion contacts from y0 to y1, li and metal1 over them."""
+        licons = spread(y0 + DIFF_LICON, y1 - DIFF_LICON, CONT, CONT + LICON_SPACE)
+        for y in licons:
+            self.square("licon", x, y, CONT)
+        bottom = licons[0] - CONT / 2 - LI_LICON
+        top = licons[-1] + CONT / 2 + LI_LICON
+        self.rect("li", x - CONT / 2, bottom, x + CONT / 2, top)
+        mcons = spread(bottom, top, CONT, CONT + MCON_SPACE)
+        for y in mcons:
+            self.square("mcon", x, y, CONT)
+        low, high = mcons[0] - CONT / 2 - M1_MCON, mcons[-1] + CONT / 2 + M1_MCON
+        if reach is not None:
+            low, high = min(low, reach), max(high, reach)
+        self.rect("met1", x - STRIP / 2, low, x + STRIP / 2, high)
+
+    def via(self, x, y):
+        """Via on a vertical metal1 strap under a horizontal metal2 bus."""
+        self.square("via", x, y, VIA)
+        self.rect("met1", x - STRIP / 2, y - VIA / 2 - VIA_END, x + STRIP / 2, y + VIA / 2 + VIA_END)
+
+    def poly_contacts(self, x, y, width):
+        """Gate contacts across a gate of the given length; returns their half span."""
+        inset = width / 2 - POLY_LICON_SIDE
+        centres = spread(x - inset, x + inset, CONT, CONT + LICON_SPACE)
+        for centre in centres:
+            self.square("licon", centre, y, CONT)
+        return (centres[-1] - centres[0]) / 2 + CONT / 2
+
+    def npc(self, x0, x1, y):
+        self.rect("npc", x0 - NPC_LICON, y - CONT / 2 - NPC_LICON,
+                  x1 + NPC_LICON, y + CONT / 2 + NPC_LICON)
+
+
+def unit_geometry(length):
+    # The gates of the two rows meet at the G strap half a pitch apart, so
+    # poly spacing between them sets the pitch before diffusion spacing does.
+    sd = ceil_to(DIFF_LICON + CONT + LICON_GATE, 0.01)
+    width = 2 * sd + length
+    pitch = ceil_to(max(width + DIFF_SPACE, 2 * (length + POLY_SPACE)), 0.1)
+    return sd, width, pitch
+
+
+def draw(devices, sizes):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("hm_core")
+    d = Drawing(cell)
+
+    w_mirror, l_row = sizes["MM1"]
+    w_shifter = sizes["Mb1"][0]
+    w_cascode, l_cascode = sizes["Mc"]
+    for device in ("MM2", "Mb1", "Mb2"):
+        if sizes[device][1] != l_row:
+            sys.exit("hm_core.py: the two rows need one gate length")
+    if sizes["MM2"][0] != w_mirror or sizes["Mb2"][0] != w_shifter:
+        sys.exit("hm_core.py: units of one row need one width")
+
+    sd, unit_w, pitch = unit_geometry(l_row)
+    left_col, right_col = sd / 2, unit_w - sd / 2
+    gate_mid = sd + l_row / 2
+
+    mirror = assign(MIRROR_ROW, devices)
+    shifter = assign(SHIFTER_ROW, devices)
+
+    # vertical plan, mirror diffusion from y = 0
+    y_m1 = w_mirror
+    y_x2 = snap(y_m1 + EXIT)
+    y_in = snap(y_x2 + BUS_PITCH)
+    y_g = snap(y_in + GATE_GAP)
+    y_s0 = snap(y_g + G_TO_SHIFTER)
+    y_s1 = snap(y_s0 + w_shifter)
+    y_y2 = snap(y_s1 + EXIT)
+    bus_y = {"X2": y_x2, "IN": y_in, "G": y_g, "Y2": y_y2}
+
+    # horizontal plan, shifter row half a pitch left of the mirror row
+    x_mirror = [index * pitch for index in range(len(mirror))]
+    x_shifter = [index * pitch - pitch / 2 for index in range(len(shifter))]
+    rows_left = min(x_mirror[0], x_shifter[0])
+    rows_right = max(x_mirror[-1], x_shifter[-1]) + unit_w
+
+    # cascode beside the rows, beyond a VSS column of the ring
+    column_x0 = snap(rows_right + RING_GAP)
+    x_mc = snap(column_x0 + RING + RING_GAP)
+    inner_sd = ceil_to(2 * LICON_GATE + CONT + 0.01, 0.01)
+    fingers = len(devices["Mc"])
+    regions = []
+    x = x_mc
+    for index in range(fingers + 1):
+        wide = sd if index in (0, fingers) else inner_sd
+        regions.append((x, x + wide))
+        x += wide + (l_cascode if index < fingers else 0)
+    mc_right = x
+    y_c1 = y_s1
+    y_c0 = snap(y_c1 - w_cascode)
+    y_out = snap(y_c0 - EXIT)
+    y_vcas = snap(y_c1 + DUMMY_CONTACT)
+    x_vcas = snap(mc_right + EXIT)
+
+    # ring outline, inner edges
+    ring_bottom = snap(min(-DUMMY_CONTACT - CONT / 2 - PC_DIFF - RING_MARGIN,
+                           y_out - BUS / 2 - RING_MARGIN))
+    ring_top = snap(y_y2 + BUS / 2 + RING_MARGIN)
+    ring_left = snap(rows_left - RING_GAP)
+    ring_right = snap(x_vcas + RING_GAP)
+    outer = (ring_left - RING, ring_bottom - RING, ring_right + RING, ring_top + RING)
+
+    dummy_poly = []
+
+    # rows
+    for row, slots, xs, y0, width in (("mirror", mirror, x_mirror, 0.0, w_mirror),
+                                      ("shifter", shifter, x_shifter, y_s0, w_shifter)):
+        y1 = y0 + width
+        for (device, _), x0 in zip(slots, xs):
+            d.rect("diff", x0, y0, x0 + unit_w, y1)
+            gate_x = x0 + gate_mid
+            # mirror units have the source on the left, shifter units the drain
+            if device is None:
+                nets = ("VSS", "VSS", "VSS")
+            else:
+                nets = TERMINALS[device]
+            drain, _, source = nets
+            left_net, right_net = (source, drain) if row == "mirror" else (drain, source)
+            for x_col, net in ((x0 + left_col, left_net), (x0 + right_col, right_net)):
+                if net == "VSS":
+                    reach = ring_bottom - RING / 2 if row == "mirror" else ring_top + RING / 2
+                    d.column(x_col, y0, y1, reach)
+                elif net == "G":
+                    d.column(x_col, y0, y1, y_g)
+                    d.square("mcon", x_col, y_g, CONT)
+                    d.via(x_col, y_g)
+                else:
+                    d.column(x_col, y0, y1, bus_y[net])
+                    d.via(x_col, bus_y[net])
+            pad = CONT / 2 + POLY_LICON
+            if device is None and row == "mirror":
+                y_contact = y0 - DUMMY_CONTACT
+                d.rect("poly", gate_x - l_row / 2, y_contact - pad, gate_x + l_row / 2, y1 + POLY_ENDCAP)
+                dummy_poly.append((gate_x, y_contact, -1))
+            elif device is None:
+                y_contact = y1 + DUMMY_CONTACT
+                d.rect("poly", gate_x - l_row / 2, y0 - POLY_ENDCAP, gate_x + l_row / 2, y_contact + pad)
+                dummy_poly.append((gate_x, y_contact, 1))
+            elif row == "mirror":
+                d.rect("poly", gate_x - l_row / 2, y0 - POLY_ENDCAP, gate_x + l_row / 2, y_g + pad)
+            else:
+                d.rect("poly", gate_x - l_row / 2, y_g - pad, gate_x + l_row / 2, y1 + POLY_ENDCAP)
+
+    # dummy gates to the ring
+    for gate_x, y_contact, outward in dummy_poly:
+        half = d.poly_contacts(gate_x, y_contact, CONT + 2 * POLY_LICON_SIDE)
+        d.npc(gate_x - half, gate_x + half, y_contact)
+        ring_edge = ring_bottom - RING / 2 if outward < 0 else ring_top + RING / 2
+        d.rect("li", gate_x - half, y_contact - outward * (CONT / 2 + LI_LICON),
+               gate_x + half, ring_edge)
+
+    # G strap
+    g_left, g_right = None, None
+    for slots, xs in ((mirror, x_mirror), (shifter, x_shifter)):
+        for (device, _), x0 in zip(slots, xs):
+            if device is None:
+                continue
+            half = d.poly_contacts(x0 + gate_mid, y_g, l_row)
+            left, right = x0 + gate_mid - half, x0 + gate_mid + half
+            g_left = left if g_left is None else min(g_left, left)
+            g_right = right if g_right is None else max(g_right, right)
+    d.npc(g_left, g_right, y_g)
+    d.rect("li", g_left - LI_LICON, y_g - STRAP / 2, g_right + LI_LICON, y_g + STRAP / 2)
+
+    # buses between and above the rows
+    for net in ("X2", "IN", "G"):
+        d.rect("met2", outer[0], bus_y[net] - BUS / 2, rows_right, bus_y[net] + BUS / 2)
+    mc_y2 = [(lo + hi) / 2 for index, (lo, hi) in enumerate(regions) if index % 2 == 0]
+    y2_left = min(x0 + left_col for (device, _), x0 in zip(shifter, x_shifter) if device == "Mb2")
+    d.rect("met2", y2_left - VIA / 2 - VIA_END, y_y2 - BUS / 2, mc_y2[-1] + VIA / 2 + VIA_END,
+           y_y2 + BUS / 2)
+
+    # cascode on shared diffusion, Y2 OUT Y2 OUT Y2
+    d.rect("diff", x_mc, y_c0, mc_right, y_c1)
+    for index, (lo, hi) in enumerate(regions):
+        centre = (lo + hi) / 2
+        if index % 2 == 0:
+            d.column(centre, y_c0, y_c1, y_y2)
+            d.via(centre, y_y2)
+        else:
+            d.column(centre, y_c0, y_c1, y_out)
+            d.via(centre, y_out)
+        if index < fingers:
+            gate_x = hi + l_cascode / 2
+            d.rect("poly", hi, y_c0 - POLY_ENDCAP, hi + l_cascode,
+                   y_vcas + CONT / 2 + POLY_LICON)
+            half = d.poly_contacts(gate_x, y_vcas, l_cascode)
+    first_gate = regions[0][1] + l_cascode / 2
+    d.npc(first_gate - half, gate_x + half, y_vcas)
+    d.rect("li", first_gate - CONT / 2 - LI_LICON, y_vcas - STRAP / 2,
+           x_vcas + CONT / 2 + LI_LICON, y_vcas + STRAP / 2)
+    d.square("mcon", x_vcas, y_vcas, CONT)
+    d.square("met1", x_vcas, y_vcas, PAD)
+    d.square("via", x_vcas, y_vcas, VIA)
+    d.rect("met2", x_vcas - VIA / 2 - VIA_END, y_vcas - BUS / 2, outer[2], y_vcas + BUS / 2)
+
+    # OUT swings about 15 times G, so it leaves on the far side of Mc and
+    # the VSS column stays between it and the G and IN straps.
+    out_left = (regions[1][0] + regions[1][1]) / 2 - VIA / 2 - VIA_END
+    d.rect("met2", out_left, y_out - BUS / 2, outer[2], y_out + BUS / 2)
+
+    # implants
+    d.rect("nsdm", rows_left - IMPLANT, -IMPLANT, rows_right + IMPLANT, y_s1 + IMPLANT)
+    d.rect("nsdm", x_mc - IMPLANT, y_c0 - IMPLANT, mc_right + IMPLANT, y_c1 + IMPLANT)
+
+    # p-tap ring with a column between the rows and the cascode
+    sides = [
+        (outer[0], outer[1], outer[2], ring_bottom),
+        (outer[0], ring_top, outer[2], outer[3]),
+        (outer[0], ring_bottom, ring_left, ring_top),
+        (ring_right, ring_bottom, outer[2], ring_top),
+        (column_x0, ring_bottom, column_x0 + RING, ring_top),
+    ]
+    for x0, y0, x1, y1 in sides:
+        d.rect("tap", x0, y0, x1, y1)
+        d.rect("psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        d.rect("li", x0, y0, x1, y1)
+        d.rect("met1", x0, y0, x1, y1)
+    for x0, y0, x1, y1 in sides:
+        horizontal = (x1 - x0) > (y1 - y0)
+        if horizontal:
+            ring_contacts(d, y0 + RING / 2, x0 + TAP_LICON, x1 - TAP_LICON, horizontal)
+        else:
+            ring_contacts(d, (x0 + x1) / 2, y0 + LICON_SPACE, y1 - LICON_SPACE, horizontal)
+
+    # ports on metal in the top cell
+    half = BUS / 2
+    for net in ("IN", "X2", "G"):
+        y = bus_y[net]
+        d.label("met2", net, outer[0] + 0.3, y, outer[0], y - half, outer[0] + 0.6, y + half)
+    d.label("met2", "OUT", outer[2] - 0.3, y_out, outer[2] - 0.6, y_out - half, outer[2], y_out + half)
+    d.label("met2", "VCAS", outer[2] - 0.3, y_vcas, outer[2] - 0.6, y_vcas - half, outer[2],
+            y_vcas + half)
+    d.label("met1", "VSS", outer[0] + RING / 2, outer[1] + RING / 2,
+            outer[0], outer[1], outer[0] + RING, outer[1] + RING)
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    d.rect("boundary", x0, y0, x1, y1)
+    return library, (x0, y0, x1, y1), mirror, shifter
+
+
+def ring_contacts(d, along, start, stop, horizontal):
+    for layer, step in (("licon", CONT + LICON_SPACE), ("mcon", CONT + MCON_SPACE)):
+        for position in spread(start, stop, CONT, step):
+            x, y = (position, along) if horizontal else (along, position)
+            d.square(layer, x, y, CONT)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    devices, sizes = read_schematic(SCHEMATIC)
+    library, extent, mirror, shifter = draw(devices, sizes)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUTPUT)
+    width, height = extent[2] - extent[0], extent[3] - extent[1]
+    for row, slots in (("mirror", mirror), ("shifter", shifter)):
+        names = " ".join(name[1:] if name else "dummy" for _, name in slots)
+        print(f"{row:8} {names}")
+    print(f"{OUTPUT}: {width:.2f} x {height:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -4,6 +4,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/hunmira.toml
+CORE   := signoff/hm_core.toml
 B ?= main
 C ?= tt
 
@@ -23,23 +24,25 @@ size: tables
 	$(PYTHON) -m hunmira.size --tables build/tables --ip ip
 	$(PYTHON) ip/hm_bias_gen.py
 
-bench: build/packages.stamp
+bench: build/packages.stamp layout
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-signoff:
+signoff: layout
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 # 200 mismatch samples of the transmission error at tt, outside CI
-mismatch: build/packages.stamp
+mismatch: build/packages.stamp layout
 	signoff sim $(CONFIG) dc --corner tt --samples 200 -j 2 --out build/mismatch
 
-test: build/packages.stamp
+test: build/packages.stamp layout
 	$(PYTHON) -m pytest -q tests
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-layout:
+layout: build/packages.stamp
 	$(PYTHON) layout/hm_core.py
-	signoff extract signoff/hm_core.toml hm_core
+	signoff extract $(CORE) hm_core
 
 # not built yet, listed in signoff/pending
 model datasheet:

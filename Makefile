@@ -10,7 +10,7 @@ C ?= tt
 
 PACKAGES := numpy scipy matplotlib pytest gdstk
 
-.PHONY: tables size bench signoff mismatch test layout model datasheet
+.PHONY: tables size bench signoff mismatch crossings test layout model datasheet
 
 # Python packages, once a build folder
 build/packages.stamp:
@@ -34,6 +34,12 @@ signoff: layout
 # 200 mismatch samples of the transmission error at tt, outside CI
 mismatch: build/packages.stamp layout
 	signoff sim $(CONFIG) dc --corner tt --samples 200 -j 2 --out build/mismatch
+
+# shortest bench of each block at the crossing corners, outside CI
+CROSSINGS := ff_hot_low,ss_hot_passive_low,ss_cold_passive_low,ff_cold_passive_high,ff_hot_passive_high,ss_cold_high
+crossings: build/packages.stamp layout
+	signoff sim bench/crossings.toml vin dc rout bw margins bias enable comp delay range \
+	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 test: build/packages.stamp layout
 	$(PYTHON) -m pytest -q tests

@@ -128,3 +128,91 @@ second review's case last.
      - range bench at every corner, with delay and COMP edges against
        10 uA and 80 uA thresholds, held by own rows (15 ns, two
        edges). Scratch runs gave 7.2 ns against 80 uA at ss_cold.
+
+2. Second round
+---------------
+
+The first cut was read again as netlists, decks and waveforms, and its
+rows were rerun at crossing corners. The plan of the drawn core and the
+IN clamp were reviewed in the same way. The cases are listed below with
+the row or run that now covers each. Figures on the extracted core come
+from signoff sim runs of the named bench at the five corners on the
+committed netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The output resistance bench stepped OUT with ``alterparam vout =
+       $level - 0.025``, which keeps only the first token. Both
+       operating points held the same level, and the printed 1e6 to
+       1.8e7 kOhm was solver noise with its sign hidden by a magnitude.
+     - Blocks the output resistance rows
+     - 1 V of AC at 1 kHz on the held node, levels set through vectors,
+       printed and checked. A level that was not held prints no
+       figure.
+     - rout bench at every corner, 3.68 MOhm at 0.5 V (ss), 13.2 MOhm
+       at 1.0 V and 17.4 MOhm at 1.6 V (ff_hot).
+   * - 14
+     - The trapezoidal rule rings point to point on the probe current
+       (about 0.9 uA) and on COMP after an edge (about 60 mV).
+     - Degrades every transient figure read from a current
+     - Gear for every simulation, set once in the configuration's
+       ngspice options.
+     - enable bench, whose Iout shows under 4 pA of point-to-point
+       change 500 ns after EN rises at ss.
+   * - 15
+     - Enable settling was taken on V(SNS), whose 1 % band is about
+       17 % of Iout at 10 uA.
+     - Degrades the start-up row
+     - Settling is the last time Iout leaves 1 % of its enabled
+       operating point, and the run must end within 0.5 % of it.
+     - enable_settling row, 159 ns (ff_hot) to 217 ns (ss).
+   * - 16
+     - With EN low the source current can only flow into its own
+       100 kOhm, so IN rose to 5 V with 50 uA. Releasing a clamp with EN
+       then let IN reach 7.8 V with 100 uA, because the core takes the
+       current about 80 ns later.
+     - Reliability
+     - Clamp MCLAMP (W=1.8 L=0.5) on EN_B, and a diode-connected
+       limiter MLIMIT (W=2 L=0.5) that holds IN near 1 V while G comes
+       up.
+     - Own rows on the enable bench: V(IN) disabled at 100 uA, 229 mV
+       (ss) against 300 mV; peak after EN rises at 100 uA, 1135 mV (ss)
+       against 1800 mV; leakage of both devices at 5 and 100 uA,
+       0.0033 % (ff_hot) against 0.1 %.
+   * - 17
+     - Devices of an extracted cell are renumbered, so reads of Mb2 and
+       Mc by name give no vector.
+     - Blocks the bias bench and the model
+     - The margins bench finds the devices of hm_core by their
+       terminals in the simulated netlist, in either diffusion order.
+       No bench reads a device of hm_core by name.
+     - cascode_margin_mb2 and cascode_margin_mc rows on the extracted
+       core, 82.6 mV (ff_hot) and 56.9 mV (ss).
+   * - 18
+     - OUT moves against G with a gain of about 15, so each fF from OUT
+       to G or IN lands on G about 15 times.
+     - Degrades bandwidth margin
+     - OUT leaves on the far side of Mc, shielded by the VSS column and
+       the outer Y2 strip.
+     - The extracted netlist holds couplings down to 2.3 aF and none
+       from OUT to G or IN. The bandwidth row is met with 86.4 MHz at
+       ss on the extracted core.
+   * - 19
+     - Removing the core's wire loads would drop the routes between the
+       blocks, so the signed-off bandwidth would read high.
+     - Degrades bandwidth margin
+     - hm_bias carries 10 fF on IB1, 5 fF on IB2 and 10 fF on IN, and
+       hm_iv 5 fF on the OUT side. The core's own wiring comes from
+       Magic (hm_core.wiring_fF of 75.8 fF, 30.4 fF on G and 19.0 fF
+       on IN).
+     - bw bench on the extracted core, 86.4 MHz (ss) to 124.9 MHz
+       (ss_cold), and the core_bandwidth row of the drawn core's own
+       configuration.

@@ -132,3 +132,20 @@ edge rounded to the 5 nm grid on its own, so some contacts came out
 centre of each row of contacts once and steps from it by whole grid
 units. A second scratch run over four sets of widths and two sets of
 lengths was clean in both decks and matched in LVS.
+
+11. Mismatch above the design target
+------------------------------------
+
+The 200-sample run of the dc bench at tt (make mismatch, on the
+extracted core) gives a sigma of 2.11 % for the transmission error at
+50 uA, over the design target of 2.0 % and within the limit of 2.5 %.
+The 30-sample run of the sign-off gives 1.86 % on its fixed seeds, which
+shows the 13 % uncertainty of a 30-sample sigma. A 30-sample scratch run
+of the bias bench spreads Ib1 and Ib2 against IREF by 4.5 % and 4.2 %,
+but the two move together from PGATE and the offset cancellation of the
+core removes the common part. Their difference, from 12 and 37 PMOS
+units of 9 um2, is estimated by hand at 0.4 %, which reaches Iout
+multiplied by Ib2/Iout (1.85), so about 0.8 % of the total. The rest
+comes from MM1 and MM2. The core was not resized, because a larger
+mirror moves the slope and offset set by m and Ib2 and needs a new
+ratio search. The figure is stated in the README as measured.

@@ -2,6 +2,7 @@
 # hm_bias_gen.py: types out hm_bias.spice from its size table
 # ----------------------------------------------------------------------------
 # usage: python3 ip/hm_bias_gen.py [out=PATH] [key=value ...]
+import re
 import sys
 
 P = dict(
@@ -34,7 +35,20 @@ for arg in sys.argv[1:]:
     else:
         P[key] = float(value)
 
-W_MIRROR, W_SHIFTER = 5.6, 6.95
+
+
+def core_unit(name, instance):
+    """Width and length of one hm_core unit, as make size wrote them."""
+    text = open("ip/hm_core.spice").read()
+    width = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.]+)", text, re.M)
+    length = re.search(rf"^{instance}\s.*\sl=([0-9.]+)", text, re.M)
+    if not width or not length:
+        sys.exit(f"hm_bias_gen.py: no {name} or {instance} in ip/hm_core.spice")
+    return float(width.group(1)), float(length.group(1))
+
+
+W_MIRROR, L_MIRROR = core_unit("w_mirror", "XMM1a")
+W_SHIFTER, L_SHIFTER = core_unit("w_shifter", "XMb1a")
 
 
 def geo(w):
@@ -159,8 +173,8 @@ L += ["* Same unit devices as the core at the same current densities, so REPG",
       "* follows core node G at 50 uA input over corners."]
 L += units("RG", P["n_rg"], "SRG", "VCAS", "Ib1/4")
 L += units("RI", P["n_ri"], "SRI", "REPIN", "Iin/4 at 50 uA")
-L += [mos("MREPM", "REPIN", "REPG", "VSS", "VSS", "nfet_01v8", W_MIRROR, 0.7, "one MM unit, MM1/4"),
-      mos("MREPB", "REPG", "REPG", "REPIN", "VSS", "nfet_01v8", W_SHIFTER, 0.7, "one Mb1 unit, Mb1/4"),
+L += [mos("MREPM", "REPIN", "REPG", "VSS", "VSS", "nfet_01v8", W_MIRROR, L_MIRROR, "one MM unit, MM1/4"),
+      mos("MREPB", "REPG", "REPG", "REPIN", "VSS", "nfet_01v8", W_SHIFTER, L_SHIFTER, "one Mb1 unit, Mb1/4"),
       res("ROFS", "VCAS", "REPG", P["rvcas_l"], "offset, about 230 mV at 7.5 uA, +/-10 % with res corner"),
       cap("CDEC", "VCAS", "VSS", P["cdec_w"], P["cdec_l"], "holds VCAS against Mc gate coupling"),
       ""]

@@ -136,16 +136,28 @@ lengths was clean in both decks and matched in LVS.
 11. Mismatch above the design target
 ------------------------------------
 
-The 200-sample run of the dc bench at tt (make mismatch, on the
-extracted core) gives a sigma of 2.11 % for the transmission error at
-50 uA, over the design target of 2.0 % and within the limit of 2.5 %.
-The 30-sample run of the sign-off gives 1.86 % on its fixed seeds, which
-shows the 13 % uncertainty of a 30-sample sigma. A 30-sample scratch run
-of the bias bench spreads Ib1 and Ib2 against IREF by 4.5 % and 4.2 %,
-but the two move together from PGATE and the offset cancellation of the
-core removes the common part. Their difference, from 12 and 37 PMOS
-units of 9 um2, is estimated by hand at 0.4 %, which reaches Iout
-multiplied by Ib2/Iout (1.85), so about 0.8 % of the total. The rest
-comes from MM1 and MM2. The core was not resized, because a larger
-mirror moves the slope and offset set by m and Ib2 and needs a new
-ratio search. The figure is stated in the README as measured.
+With the mirror and shifter units at L=0.7 (MM1 of 15.7 um2), the
+200-sample run of the dc bench at tt (make mismatch, on the extracted
+core) gave a sigma of 2.11 % for the transmission error at 50 uA, over
+the design target of 2.0 % and within the limit of 2.5 %. The 30-sample
+run of the sign-off gave 1.86 % on its fixed seeds. A 30-sample scratch
+run of the bias bench spread Ib1 and Ib2 against IREF by 4.5 % and
+4.2 %, but the two move together from PGATE, and the offset
+cancellation of the core removes the common part. Their difference,
+from 12 and 37 PMOS units of 9 um2, was estimated by hand at 0.4 %,
+which reaches Iout multiplied by Ib2/Iout (1.85), about 0.8 % of the
+total. The rest comes from the core.
+
+One resize was tried and rejected. Both rows of the core were moved to
+L=0.8 at the same W/L (MM1 of 20.5 um2, the shifter width set again by
+make size for the same gm/ID). The 200-sample run then gave 1.97 %
+(scratch run of the dc bench, 200 samples, tt), but the error at 5 uA
+rose from +14 % to +37 % at tt and +69 % at ff_hot, the bandwidth at ss
+fell from 86.4 to 74.0 MHz, and the delay against a 10 uA threshold
+reached 14.4 ns at ss against the 15 ns row (signoff sim of the dc, bw
+and range benches at the five corners). The core stays at L=0.7, and
+the sigma of 2.11 % is stated as measured. The VCAS replica in hm_bias
+now takes its unit sizes from the core's netlist, which the trial
+showed it must. Note that 30-sample runs could not compare the two
+sizings, because the seeded draws of the two netlists correlate by
+only 0.34, so 30 samples of each gave 1.86 % and 2.20 %.

@@ -207,8 +207,8 @@ XMPRI4      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l
 XMCRI4      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMPRI5      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMCRI5      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMREPM      REPIN   REPG    VSS     VSS  sky130_fd_pr__nfet_01v8      w=6.4    l=0.8   ad=1.856    as=1.856    pd=13.38    ps=13.38    $ one MM unit, MM1/4
-XMREPB      REPG    REPG    REPIN   VSS  sky130_fd_pr__nfet_01v8      w=7.8    l=0.8   ad=2.262    as=2.262    pd=16.18    ps=16.18    $ one Mb1 unit, Mb1/4
+XMREPM      REPIN   REPG    VSS     VSS  sky130_fd_pr__nfet_01v8      w=5.6    l=0.7   ad=1.624    as=1.624    pd=11.78    ps=11.78    $ one MM unit, MM1/4
+XMREPB      REPG    REPG    REPIN   VSS  sky130_fd_pr__nfet_01v8      w=6.95   l=0.7   ad=2.015    as=2.015    pd=14.48    ps=14.48    $ one Mb1 unit, Mb1/4
 XROFS       VCAS    REPG    VSS  sky130_fd_pr__res_high_po  w=0.35   l=30    $ offset, about 230 mV at 7.5 uA, +/-10 % with res corner
 XCDEC       VCAS    VSS          sky130_fd_pr__cap_mim_m3_1 w=16     l=16    $ holds VCAS against Mc gate coupling
 

@@ -2,7 +2,7 @@
 
 Hunmira is a current-sense channel for the peak-current-mode controller of a buck converter on SKY130. A sense current of 5 to 100 uA enters IN and is copied by a triode-region current mirror into a 10 kOhm res_high_po resistor from VDD. A two-stage continuous-time comparator raises COMP while the resistor voltage SNS is below the threshold VTH. The mirror holds IN below 200 mV at 100 uA and passes 50 MHz of small-signal bandwidth at every corner.
 
-The mirror devices MM1 and MM2 both work in triode. A diode-connected level shifter Mb1, biased by the constant Ib1, holds IN one gate-source voltage below the mirror gate G. On the output side the shifter Mb2 conducts the output current as a common-gate device, and Ib2 into its source node X2 cancels the offset of the input side. The output side is a scaled replica of the input side at 50 uA (Mb2 runs near Mb1's current density, MM2 is 7/4 of MM1), so the cancellation holds over process and temperature. A cascode Mc, whose gate VCAS follows a replica of G, keeps the swing of OUT off Mb2.
+The mirror devices MM1 and MM2 both work in triode. A diode-connected level shifter Mb1, biased by the constant Ib1, holds IN one gate-source voltage below the mirror gate G. On the output side the shifter Mb2 conducts the output current as a common-gate device, and Ib2 into its source node X2 cancels the offset of the input side. The output side is a scaled replica of the input side at 50 uA (Mb2 runs near Mb1's current density, MM2 is 7/4 of MM1), so the cancellation holds over process and temperature. A cascode Mc, whose gate VCAS follows a replica of G, keeps the swing of OUT off Mb2. While EN is low a switch in hm_bias holds IN near VSS, and a diode-connected limiter holds IN below 1.2 V while the core comes up after EN rises.
 
 ```
           VDD ──────────────┬──────────────────────────┐
@@ -12,12 +12,13 @@ The mirror devices MM1 and MM2 both work in triode. A diode-connected level shif
              │    ── VCAS ──┼──┼──┼──┐                 ├── SNS ──► hm_comp (−)
              └─── NBIAS ────┼──┼──┼──┼─────────┐       │          VTH ──► (+) ──► COMP
                             │  ▼  ▼  ▼         │       │
-   IN ─────────────────────►  hm_core  ────────┼─ OUT ─┘          EN, NBIAS ──►
+   IN ──────────┬──────────►  hm_core  ────────┼─ OUT ─┘          EN, NBIAS ──►
+                └─ clamp and limiter in hm_bias
 ```
 
 ## 1. Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every figure comes from ngspice on the schematic netlists. The core has not been drawn yet, so rows stated on the extracted core are shown on the schematic, and the model rows are not built.
+The table below gives the worst figure of each locked row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every channel bench simulates hm_core as Magic extracted it from the drawn layout (capacitance only), with hm_bias, hm_iv and hm_comp as schematics that carry estimated wire loads. signoff marks such a figure "schematic" because some of its cells are schematics. The model rows are not built yet and are listed in signoff/pending.
 
 <!-- results, written by python3 -m hunmira.results -->
 | Row | Limit | Worst | Corner | Netlist |
@@ -47,34 +48,28 @@ The channel's pins are listed below. The cell hm_channel brings OUT and SNS out 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
-| EN | input | static enable, active high. Low: IREF shunted, G, NBIAS and VCAS at VSS, PMOS gates at VDD, COMP low. IN is not held while disabled |
+| EN | input | static enable, active high. Low: IREF shunted, G, NBIAS and VCAS at VSS, PMOS gates at VDD, IN clamped to VSS, COMP low |
 | IREF | input | 10 uA bias reference flowing into the pin |
-| IN | input | sense current of 5 to 100 uA flowing into the pin |
+| IN | input | sense current of 5 to 100 uA flowing into the pin. Held at most 0.3 V while disabled and below 1.8 V while the core starts, with up to 100 uA from the source |
 | VTH | input | comparator threshold, VDD-referenced, working from 0.40 V to VDD - 0.03 V. VDD - 0.5 V is 50 uA at the nominal 10 kOhm |
 | COMP | output | high while SNS is below VTH, that is while Iin exceeds the threshold current |
 | OUT | output | core output current, into SNS |
 | SNS | output | resistor node, VDD - R x Iout |
 
-The threshold range covers sense currents of 5 to 100 uA at every corner. At 100 uA the dc bench gives errors from -3.0 % (ff_hot) to +0.6 % (ss_cold) in scratch runs on the schematic, so the core stays in compliance at 1.62 V with the resistor at its high corner.
+The threshold range covers sense currents of 5 to 100 uA at every corner. At 100 uA the dc bench gives errors from -3.0 % (ff_hot) to +0.6 % (ss_cold), so the core stays in compliance at 1.62 V with the resistor at its high corner. At 5 uA, where no row runs, the error spreads from -26 % (ss_cold) to +53 % (ff_hot), because Mb2 enters weak inversion.
 
 ## 3. Running it
 
-On a fresh machine with the kit under PDK_ROOT, ngspice 45 and signoff installed, the first command installs the Python packages and the second runs the main job, the whole channel at tt:
+On a machine with the kit under PDK_ROOT, ngspice 45, Magic, netgen, KLayout and signoff installed, the first command runs the main job, the whole channel at tt, and the second runs the tests and the whole sign-off. Both install the Python packages first and draw and extract the core.
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest gdstk
 make bench B=main C=tt
-```
-
-The tests and the whole sign-off run are started by one command:
-
-```
 make test
 ```
 
 ## 4. Tools
 
-The project needs `signoff`, the sign-off command installed on this machine. It runs every bench at every corner, with a 30-sample mismatch run where the specification asks for one, and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine. It runs every bench at every corner, with a 30-sample mismatch run where a row asks for one, runs DRC, LVS and extraction on the drawn core, plants the faults listed in each configuration, and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending, which CI prints.
 
 The targets are listed below.
 
@@ -82,19 +77,31 @@ The targets are listed below.
 |---|---|
 | make tables | nfet_01v8 and pfet_01v8 gm/ID, ft and delay tables into build/tables |
 | make size | device sizes from the tables, written into the cells |
+| make layout | draws hm_core into build/layout/hm_core.gds, then extracts it and matches it against the schematic |
 | make bench B=dc C=ss | one bench at one corner through signoff sim |
-| make test | pytest, then the whole `signoff run` |
-| make layout, make model, make datasheet | not built yet, listed in signoff/pending |
+| make test | pytest, then `signoff run` on signoff/hm_core.toml and signoff/hunmira.toml |
+| make mismatch | 200 mismatch samples of the dc bench at tt, outside CI |
+| make crossings | the shortest bench of each block at the crossing corners of bench/crossings.toml, outside CI |
+| make model, make datasheet | not built yet, listed in signoff/pending |
 
-## 5. Repository
+## 5. Layout
+
+The drawn core is written by layout/hm_core.py from the unit sizes and instance names of ip/hm_core.spice, so `make size` reaches it with no hand edit. The four matched devices sit in two common-centroid rows under one G strap, each with a dummy at both ends, and the cascode Mc is drawn beside them on shared diffusion. A p-tap ring on VSS encloses the cell. OUT leaves on the far side of Mc, with the VSS column between it and the G and IN straps, because OUT moves against G with a gain of about 15.
+
+![hm_core layout](doc/hm_core.png)
+
+The picture is drawn from the GDS by layout/hm_core_png.py.
+
+## 6. Repository
 
 The files are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a cell: hm_core, hm_bias, hm_iv, hm_comp and the top level hm_channel |
-| bench/ | plain ngspice testbenches and their common fixture |
-| hunmira/ | Python for the tables, the sizes and the results table |
-| signoff/ | the locked limits, the configuration and the pending list |
+| ip/ | one SPICE subcircuit a cell: hm_core, hm_bias (typed out by hm_bias_gen.py), hm_iv, hm_comp and the top level hm_channel |
+| bench/ | plain ngspice testbenches, their common fixture and the crossing-corner configuration |
+| hunmira/ | Python for the tables, the sizes, the margins bench, the netlist reader and the results table |
+| layout/ | the gdstk script of hm_core and the script of its picture |
+| signoff/ | the locked limits, the two configurations and the pending list |
 | tests/ | pytest, cases/ and the planted fault patches under faults/ |
-| doc/ | design review record and design failures |
+| doc/ | design review record, design failures, crossing corners and the layout picture |

@@ -56,7 +56,7 @@ The channel's pins are listed below. The cell hm_channel brings OUT and SNS out 
 | OUT | output | core output current, into SNS |
 | SNS | output | resistor node, VDD - R x Iout |
 
-The threshold range covers sense currents of 5 to 100 uA at every corner. At 100 uA the dc bench gives errors from -3.0 % (ff_hot) to +0.6 % (ss_cold), so the core stays in compliance at 1.62 V with the resistor at its high corner. At 5 uA, where no row runs, the error spreads from -26 % (ss_cold) to +53 % (ff_hot), because Mb2 enters weak inversion.
+The threshold range covers sense currents of 5 to 100 uA at every corner. At 100 uA a signoff sim run of the dc bench at the five corners gives errors from -3.0 % (ff_hot) to +0.6 % (ss_cold), so the core stays in compliance at 1.62 V with the resistor at its high corner. At 5 uA, where no row runs, the error spreads from -26 % (ss_cold) to +53 % (ff_hot), because Mb2 enters weak inversion.
 
 ## 3. Running it
 

@@ -75,3 +75,95 @@ magnitude. A first delay bench read the supply as a parameter inside the
 control block, which is not a vector there, and a first range bench
 compared strings as vectors; both now use the simulated supply and a
 numeric loop.
+
+8. Comparator offset sigma
+--------------------------
+
+The first complementary-pair comparator gave an offset sigma of 13.1 mV
+at VTH = 1.0 V over 30 mismatch samples at tt (scratch run mc0), about
+2.6 % of a 50 uA trip current on its own. A linearised breakdown at tt
+(scratch run sens0) shifted each device's threshold by 2 mV in turn and
+weighted the shift by the kit's mismatch constants, 5.46 mV·um for
+nfet_01v8_lvt, 10.89 mV·um for pfet_01v8_lvt and 3.36 mV·um for nfet_01v8
+(the last times its small-device factor, 1.5 at W=1 L=0.5). It gave 14.1 mV.
+The input pairs were not the cause. Every mirror error current is gm times
+a threshold difference, referred to the input through the summed Gm of
+both pairs (149 uS), and the mirrors ran at L=0.5 with 1 um² or less per
+device.
+
+The breakdown by group is listed below for the first and the final sizes
+(scratch runs sens0 and sens4).
+
+========================================== ========= =========
+Group                                      First     Final
+========================================== ========= =========
+NMOS pair XMIN1, XMIN2                     3.3 mV    2.3 mV
+PMOS pair XMIP1, XMIP2                     3.4 mV    1.9 mV
+Fold loads XMFP, XMFM and XMXP, XMXM       5.9 mV    2.7 mV
+PMOS summing units, XMOP, XMOM             9.4 mV    8.1 mV
+Conversion mirror XMMD, XMMOa, XMMOb       7.3 mV    3.0 mV
+Whole comparator                           14.1 mV   9.5 mV
+========================================== ========= =========
+
+The fix widens both pairs (NMOS W=8, PMOS W=24, Gm 179 uS) and moves the
+fold loads, XMXP, XMXM, XMMD and the XMMO units to L=1, which cuts their
+error current by 40 to 55 % for 17 to 31 mV more Vgs. The 30-sample run
+gives 8.55 mV (scratch run mc4). The PMOS summing units now carry 72 % of
+the variance, and note 9 explains why they stay at their first size. The
+comparator_offset_sigma row (at most 5 mV) is not met.
+
+9. Offset attempts at 5 mV
+--------------------------
+
+Three sizings were tried for 5 mV and each missed a row. Each was run with
+the comp_offset bench over 30 samples at tt (scratch runs mc1 to mc3), and
+with the comp bench at tt, ss and ss_cold (scratch runs d1 to d3). The
+third was also run with the range bench at ss. The final sizing comes from
+scratch runs mc4 and d4, with every bench at every corner. Sizes are W/L
+in um, and XMGN stays at W=1 L=0.5 except in the first attempt, where it
+followed XMMD.
+
+======= ======== ======== ======== ========= ========= ========= ==============================
+Sizing  NMOS     PMOS     Fold,    PMOS      XMMD,     Sigma     Missed row
+        pair     pair     XMX      summing   XMMO
+======= ======== ======== ======== ========= ========= ========= ==============================
+1 (c1)  16/0.5   32/0.5   3/1.5    8/1       3/1.5     4.63 mV   comparator delays, 11 to 23 ns
+2 (A)   8/0.5    24/0.5   2/1      4/0.75    1/1       6.78 mV   comparator_delay_low 6.08 ns
+                                                                 (ss), high 6.31 ns (ss_cold)
+3 (I)   6/0.5    24/0.5   2/1      3/0.6     1/1       7.95 mV   delay_low_threshold 15.02 ns
+                                                                 (ss)
+Final   8/0.5    24/0.5   2/1      2/0.5     1/1       8.55 mV   comparator_offset_sigma
+======= ======== ======== ======== ========= ========= ========= ==============================
+
+The first sizing meets 5 mV on offset alone, but its comparator delays at tt
+are 11.4, 11.0 and 17.7 ns and its supply current is 59.6 uA. The cause is
+capacitance on the nodes that swing in large signal. sum_out slews from
+rail to rail on at most 20 uA, so every device drain and gate on it
+counts, and each mirror diode must recover from cut-off after an edge. At
+the top of the threshold range only the NMOS pair conducts, so those nodes
+move on half the current. The PMOS summing units are bound twice. Their Vsg
+must stay near 0.6 V at tt (0.74 V at ss_cold) for the NMOS pair to stay
+out of triode at VDD - 0.1 V, which rules out the long, narrow units that
+lower the error of the other mirrors, and their drains load sum_out. A
+bounded search of 30 random sizings and about 20 chosen ones at tt (scratch
+runs s30 and s20) found none with a linearised estimate under 8.2 mV and
+comparator delays under 4.7 ns (low) and 5.2 ns (high) at tt, the limits
+that leave about 0.5 ns at ss and ss_cold. The estimate reads 4 to 10 %
+above the 30-sample figure.
+
+The final sizing keeps the summing units at their first size and meets
+every row except comparator_offset_sigma. Its worst comparator delay is
+5.25 ns (high, ss_cold), and its 10 uA threshold delay in the range bench
+is 14.44 ns at ss, against 13.31 ns for the first comparator. Reaching 5 mV
+needs a change to the circuit rather than to its sizes, for example a
+summing and conversion stage that keeps pfet_01v8_lvt mirrors out of the
+signal path or a trimmed offset.
+
+10. Offset bench
+----------------
+
+The first cut of the comp_offset bench read COMP at both ends of its DC
+sweep with find at=, which ngspice rejected at 0.9 V as outside the sweep's
+interval. The bench now takes the first and last points of the COMP
+vector. A scratch copy with a window of +/-5 mV failed 21 of 30 samples and
+left the row not measured, as intended for a trip point outside the sweep.

@@ -25,20 +25,24 @@ XMTPa  tail_p pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.1
 XMTPb  tail_p pbias  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA, matches the bias diode
 
 * NMOS input pair
-XMIN1  sum_p  INP    tail_n VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ gm/ID about 19, 9 fF on the input
-XMIN2  sum_m  INN    tail_n VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ gm/ID about 19, 9 fF on the input
+XMIN1  sum_p  INP    tail_n VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ gm/ID about 22, wider costs delay at the top of the range
+XMIN2  sum_m  INN    tail_n VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ gm/ID about 22, wider costs delay at the top of the range
 
 * PMOS input pair
-XMIP1  fold_p INP    tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58 $ body on source for low common mode
-XMIP2  fold_m INN    tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58 $ body on source for low common mode
+XMIP1  fold_p INP    tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ body on source, gm/ID about 15 raises Gm over the mirrors
+XMIP2  fold_m INN    tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ body on source, gm/ID about 15 raises Gm over the mirrors
 
 * PMOS pair loads
-XMFP   fold_p fold_p VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vgs keeps the PMOS pair saturated
-XMFM   fold_m fold_m VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vgs keeps the PMOS pair saturated
+XMFP   fold_p fold_p VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, L=1 cuts its mismatch current by 40 % for 17 mV more Vgs
+XMFM   fold_m fold_m VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, L=1 cuts its mismatch current by 40 % for 17 mV more Vgs
 
 * current summing
-XMXP   sum_m  fold_p VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ adds I(INP pfet) to the INN side
-XMXM   sum_p  fold_m VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ adds I(INN pfet) to the INP side
+XMXP   sum_m  fold_p VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ adds I(INP pfet) to the INN side, matches XMFP
+XMXM   sum_p  fold_m VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ adds I(INN pfet) to the INP side, matches XMFM
+* The PMOS units here, in XMOP and in XMOM give about 70 % of the offset
+* variance, yet stay at 1 um2. Vsg must stay low for the NMOS pair at the top
+* of the range, and larger units slow the channel's edge at the 10 uA
+* threshold at ss to about 15 ns.
 XMSPa  sum_p  sum_p  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vsg for NMOS pair headroom
 XMSPb  sum_p  sum_p  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vsg for NMOS pair headroom
 XMSMa  sum_m  sum_m  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode, low Vsg for NMOS pair headroom
@@ -50,16 +54,18 @@ XMSMU  sum_m  EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.1
 XMOPa  sum_out sum_p  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ full summed current
 XMOPb  sum_out sum_p  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ full summed current
 XMOM   mirror  sum_m  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ half current trims the settled supply
-XMMD   mirror  mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, sets the sum_out level at the trip point
-XMMOa  sum_out mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:2 restores the full summed current
-XMMOb  sum_out mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:2 restores the full summed current
+XMMD   mirror  mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, L=1 halves its mismatch current, sets the mirror drain level
+XMMOa  sum_out mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:2 restores the full summed current
+XMMOb  sum_out mirror VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:2 restores the full summed current
 XMOD   sum_out EN_B   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ holds stage two off while disabled
 
 * gain stage
-* The stage trips at the Vgs of the mirror diode, so both single-ended mirrors
-* see the same drain voltage at the trip point and cancel their Early error.
-XMGNa  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 5 uA per unit, near the mirror diode density
-XMGNb  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 5 uA per unit, near the mirror diode density
+* The stage trips within 70 mV of the mirror diode's Vgs at every corner, so
+* both single-ended mirrors see nearly the same drain voltage at the trip point
+* and cancel most of their Early error. XMGN stays at L=0.5 because a longer
+* gate on sum_out slows both comparator edges.
+XMGNa  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 5 uA per unit, short gate for the sum_out slew
+XMGNb  stage  sum_out VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 5 uA per unit, short gate for the sum_out slew
 XMGPa  stage  pbias   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA with XMGPb, sets the stage rise time
 XMGPb  stage  pbias   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA with XMGPa, sets the stage rise time
 XMGU   stage  EN      VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ holds COMP low while disabled

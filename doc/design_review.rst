@@ -216,3 +216,16 @@ committed netlists.
      - bw bench on the extracted core, 86.4 MHz (ss) to 124.9 MHz
        (ss_cold), and the core_bandwidth row of the drawn core's own
        configuration.
+   * - 20
+     - A 30-sample run at tt gave hm_comp an offset sigma of 13.1 mV at
+       VTH = 1.0 V, a trip-point sigma of about 2.6 % of 50 uA on its
+       own, more than the mirror's.
+     - Degrades the main function's accuracy
+     - Both pairs widened and the fold and conversion mirrors moved to
+       L=1, for 8.55 mV. Three recorded sizings missed 5 mV, because
+       the PMOS summing units carry 72 % of the variance and cannot
+       grow within the delay rows.
+     - comparator_offset_sigma row (30 samples, tt), listed as pending
+       with its best figure. The trip point of the whole channel has a
+       sigma of 2.53 % of 50 uA (scratch run of the main bench with 30
+       samples at tt).

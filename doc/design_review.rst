@@ -136,8 +136,8 @@ The first cut was read again as netlists, decks and waveforms, and its
 rows were rerun at crossing corners. The plan of the drawn core and the
 IN clamp were reviewed in the same way. The cases are listed below with
 the row or run that now covers each. Figures on the extracted core come
-from signoff sim runs of the named bench at the five corners on the
-committed netlists.
+from the sign-off run of commit dd53dcb, at the five corners, unless a
+scratch run is named.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ committed netlists.
      - Degrades every transient figure read from a current
      - Gear for every simulation, set once in the configuration's
        ngspice options.
-     - enable bench, whose Iout shows under 4 pA of point-to-point
-       change 500 ns after EN rises at ss.
+     - enable bench. A scratch run of it at ss shows under 4 pA of
+       point-to-point change in Iout 500 ns after EN rises.
    * - 15
      - Enable settling was taken on V(SNS), whose 1 % band is about
        17 % of Iout at 10 uA.
@@ -203,7 +203,7 @@ committed netlists.
      - OUT leaves on the far side of Mc, shielded by the VSS column and
        the outer Y2 strip.
      - The extracted netlist holds couplings down to 2.3 aF and none
-       from OUT to G or IN. The bandwidth row is met with 86.4 MHz at
+       from OUT to G or IN. The bandwidth row is met with 83.3 MHz at
        ss on the extracted core.
    * - 19
      - Removing the core's wire loads would drop the routes between the
@@ -213,9 +213,9 @@ committed netlists.
        hm_iv 5 fF on the OUT side. The core's own wiring comes from
        Magic (hm_core.wiring_fF of 75.8 fF, 30.4 fF on G and 19.0 fF
        on IN).
-     - bw bench on the extracted core, 86.4 MHz (ss) to 124.9 MHz
-       (ss_cold), and the core_bandwidth row of the drawn core's own
-       configuration.
+     - bw bench on the extracted core, 83.3 MHz (ss) to 120.6 MHz
+       (ff), and the core_bandwidth row of the drawn core's own
+       configuration, 88.5 MHz (ss) to 127.5 MHz (ff).
    * - 20
      - A 30-sample run at tt gave hm_comp an offset sigma of 13.1 mV at
        VTH = 1.0 V, a trip-point sigma of about 2.6 % of 50 uA on its

@@ -18,28 +18,41 @@ The mirror devices MM1 and MM2 both work in triode. A diode-connected level shif
 
 ## 1. Results
 
-The table below gives the worst figure of each locked row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every channel bench simulates hm_core as Magic extracted it from the drawn layout (capacitance only), with hm_bias, hm_iv and hm_comp as schematics that carry estimated wire loads. signoff marks such a figure "schematic" because some of its cells are schematics. The model rows are not built yet and are listed in signoff/pending.
+The table below gives the worst figure of each locked row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every channel bench simulates hm_core as Magic extracted it from the drawn layout (capacitance only), with hm_bias, hm_iv and hm_comp as schematics that carry estimated wire loads. signoff's table marks these figures "schematic", although the hm_core netlist of the run is the extracted one (build/signoff/hunmira/netlists/hm_core.spice, "extracted by Magic"). The model rows are not built yet and are listed in signoff/pending.
 
 <!-- results, written by python3 -m hunmira.results -->
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
 | input_voltage | at most 200 | 148.5 mV | ss | schematic |
-| transmission_error | at least -2, at most 2 | -0.9851 % | ff | schematic |
-| transmission_error_sigma | at most 2.5 | 1.887 % | tt, sigma of 30 samples | schematic |
-| output_resistance | at least 200 | 1.556e+06 kOhm | ss | schematic |
-| bandwidth | at least 50 | 82.79 MHz | ss | schematic |
-| delay | at most 15 | 6.167 ns | ss | schematic |
-| power | at most 0.75 | 0.5804 mW | tt | schematic |
+| transmission_error | at least -2, at most 2 | -0.9872 % | ff | schematic |
+| transmission_error_sigma | at most 2.5 | 1.857 % | tt, sigma of 30 samples | schematic |
+| output_resistance | at least 200 | 3684 kOhm | ss | schematic |
+| bandwidth | at least 50 | 83.25 MHz | ss | schematic |
+| delay | at most 15 | 7.016 ns | ss | schematic |
+| power | at most 0.75 | 0.5845 mW | tt | schematic |
 | model_bandwidth | at most 15 | not run | | |
-| trip_point | at least -3, at most 3 | 0.9654 % | tt | schematic |
+| trip_point | at least -3, at most 3 | 0.7958 % | tt | schematic |
 | function | at least 2, at most 2 | 2 | tt | schematic |
 | peaking | at most 1.0 | 0 dB | tt | schematic |
-| enable_settling | at most 1000 | 149.5 ns | ss | schematic |
-| bandwidth_stretch | at least 100 | 102.5 MHz | tt | schematic |
+| enable_settling | at most 1000 | 217.4 ns | ss | schematic |
+| bandwidth_stretch | at least 100 | 102.2 MHz | tt | schematic |
 | distortion | at most 0.5 | not run | | |
 
-From the sign-off run (signoff run signoff/hunmira.toml) of commit 11a462f on the schematic netlists, 2026-12-25.
+From the sign-off run (signoff run signoff/hunmira.toml) of commit dd53dcb in a clean clone by .ci/run, 2026-12-25.
 <!-- end of results -->
+
+The drawn core has a configuration of its own, signoff/hm_core.toml, which ended SIGNOFF PASS in the same CI run: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match of 27 devices, and the core_bandwidth row met with 88.5 MHz at ss (108.4 MHz at tt), with hm_core extracted between schematic hm_bias and hm_iv. The cell is 33.86 by 18.17 um, and Magic extracts 75.8 fF of wiring (hm_core.wiring_fF), with no coupling from OUT to G or IN.
+
+The own rows of signoff/hunmira.toml were all met in that run except comparator_offset_sigma, which is listed as pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same CI run, the others from the runs named.
+
+| Figure | Value | Run |
+|---|---|---|
+| Transmission error sigma at 50 uA | 1.86 % | 30 samples, CI |
+| Transmission error sigma at 50 uA | 2.11 % | 200 samples, make mismatch |
+| Comparator offset sigma at VTH = 1.0 V | 8.55 mV (row: at most 5 mV) | 30 samples, CI |
+| Trip point sigma of the whole channel at 50 uA | 2.53 % of 50 uA | 30 samples, scratch run of the main bench |
+
+The 200-sample sigma is above the design target of 2.0 % and within the specification's 2.5 %. doc/failures.rst records why the core was not resized, and the three comparator sizings that missed 5 mV. The crossing corners that the specification's ranges allow are recorded in doc/crossings.rst. Every row held there except the comparator current, which the specification states at typical and which reached 61.6 uA with fast transistors, high passives and 125 C. The closest figure to a limit is 14.5 ns against a 10 uA threshold with slow transistors and low passives.
 
 ## 2. Pins
 

@@ -43,7 +43,27 @@ def worst(values, minimum=None, maximum=None):
     return min(values, key=margin)
 
 
-def table(rows, limits):
+def extracted_cells(folder):
+    """Cells whose netlist in a run's netlists folder is Magic's extraction."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise FileNotFoundError(f"no netlists folder at {folder}: run signoff first")
+    cells = []
+    for path in sorted(folder.glob("*.spice")):
+        with path.open() as handle:
+            if "extracted by Magic" in handle.readline():
+                cells.append(path.stem)
+    return cells
+
+
+def netlist_text(label, extracted):
+    # signoff keeps the label "schematic" where an extracted cell runs among schematic ones
+    if label == "schematic" and extracted:
+        return f"{', '.join(extracted)} extracted, other cells schematic"
+    return label
+
+
+def table(rows, limits, extracted=()):
     lines = ["| Row | Limit | Worst | Corner | Netlist |", "|---|---|---|---|---|"]
     for name, limit in limits.items():
         picked = [r for r in rows if r["row"] == name]
@@ -53,7 +73,8 @@ def table(rows, limits):
         where, value = worst([(r["where"], r["value"]) for r in picked], limit.get("min"), limit.get("max"))
         source = next(r for r in picked if r["where"] == where)
         shown = f"{value:.4g} {source['unit']}".strip()
-        lines.append(f"| {name} | {limit['text']} | {shown} | {where} | {source['netlist']} |")
+        netlist = netlist_text(source["netlist"], extracted)
+        lines.append(f"| {name} | {limit['text']} | {shown} | {where} | {netlist} |")
     return "\n".join(lines)
 
 
@@ -83,11 +104,12 @@ def rewrite(text, new_table, run):
 def main():
     parser = argparse.ArgumentParser(description="write the worst-corner table into the README")
     parser.add_argument("--values", default="build/signoff/hunmira/spec/values.csv")
+    parser.add_argument("--netlists", default="build/signoff/hunmira/netlists")
     parser.add_argument("--limits", default="signoff/hunmira.limits.toml")
     parser.add_argument("--run", required=True, help="words naming the run, printed under the table")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args()
-    text = table(read_values(args.values), read_limits(args.limits))
+    text = table(read_values(args.values), read_limits(args.limits), extracted_cells(args.netlists))
     readme = Path(args.readme)
     readme.write_text(rewrite(readme.read_text(), text, args.run))
 

@@ -60,3 +60,19 @@ def test_table_names_corner_and_netlist(tmp_path):
     text = results.table(results.read_values(path), limits)
     assert "| bandwidth | at least 50 | 91 MHz | ss | schematic |" in text
     assert "| delay | at most 15 | not run | | |" in text
+
+
+def test_extracted_cells_from_the_netlist_header(tmp_path):
+    (tmp_path / "hm_core.spice").write_text("* hm_core, extracted by Magic\n.subckt hm_core\n")
+    (tmp_path / "hm_iv.schematic.spice").write_text("* hm_iv\n.subckt hm_iv\n")
+    assert results.extracted_cells(tmp_path) == ["hm_core"]
+    with pytest.raises(FileNotFoundError):
+        results.extracted_cells(tmp_path / "absent")
+
+
+def test_table_names_the_extracted_cell():
+    rows = [{"row": "bandwidth", "where": "ss", "value": 83.0, "unit": "MHz", "netlist": "schematic"}]
+    limits = {"bandwidth": {"text": "at least 50", "min": 50}}
+    text = results.table(rows, limits, ["hm_core"])
+    assert "| hm_core extracted, other cells schematic |" in text
+    assert "| schematic |" in results.table(rows, limits)

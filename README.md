@@ -18,24 +18,24 @@ The mirror devices MM1 and MM2 both work in triode. A diode-connected level shif
 
 ## 1. Results
 
-The table below gives the worst figure of each locked row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every channel bench simulates hm_core as Magic extracted it from the drawn layout (capacitance only), with hm_bias, hm_iv and hm_comp as schematics that carry estimated wire loads. signoff's table marks these figures "schematic", although the hm_core netlist of the run is the extracted one (build/signoff/hunmira/netlists/hm_core.spice, "extracted by Magic"). The model rows are not built yet and are listed in signoff/pending.
+The table below gives the worst figure of each locked row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every channel bench simulates hm_core as Magic extracted it from the drawn layout (capacitance only), with hm_bias, hm_iv and hm_comp as schematics that carry estimated wire loads. signoff's own table marks these figures "schematic", although the hm_core netlist of the run is the extracted one, so the Netlist column below is taken from the run's netlists folder. The model rows are not built yet and are listed in signoff/pending.
 
 <!-- results, written by python3 -m hunmira.results -->
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| input_voltage | at most 200 | 148.5 mV | ss | schematic |
-| transmission_error | at least -2, at most 2 | -0.9872 % | ff | schematic |
-| transmission_error_sigma | at most 2.5 | 1.857 % | tt, sigma of 30 samples | schematic |
-| output_resistance | at least 200 | 3684 kOhm | ss | schematic |
-| bandwidth | at least 50 | 83.25 MHz | ss | schematic |
-| delay | at most 15 | 7.016 ns | ss | schematic |
-| power | at most 0.75 | 0.5845 mW | tt | schematic |
+| input_voltage | at most 200 | 148.5 mV | ss | hm_core extracted, other cells schematic |
+| transmission_error | at least -2, at most 2 | -0.9872 % | ff | hm_core extracted, other cells schematic |
+| transmission_error_sigma | at most 2.5 | 1.857 % | tt, sigma of 30 samples | hm_core extracted, other cells schematic |
+| output_resistance | at least 200 | 3684 kOhm | ss | hm_core extracted, other cells schematic |
+| bandwidth | at least 50 | 83.25 MHz | ss | hm_core extracted, other cells schematic |
+| delay | at most 15 | 7.016 ns | ss | hm_core extracted, other cells schematic |
+| power | at most 0.75 | 0.5845 mW | tt | hm_core extracted, other cells schematic |
 | model_bandwidth | at most 15 | not run | | |
-| trip_point | at least -3, at most 3 | 0.7958 % | tt | schematic |
-| function | at least 2, at most 2 | 2 | tt | schematic |
-| peaking | at most 1.0 | 0 dB | tt | schematic |
-| enable_settling | at most 1000 | 217.4 ns | ss | schematic |
-| bandwidth_stretch | at least 100 | 102.2 MHz | tt | schematic |
+| trip_point | at least -3, at most 3 | 0.7958 % | tt | hm_core extracted, other cells schematic |
+| function | at least 2, at most 2 | 2 | tt | hm_core extracted, other cells schematic |
+| peaking | at most 1.0 | 0 dB | tt | hm_core extracted, other cells schematic |
+| enable_settling | at most 1000 | 217.4 ns | ss | hm_core extracted, other cells schematic |
+| bandwidth_stretch | at least 100 | 102.2 MHz | tt | hm_core extracted, other cells schematic |
 | distortion | at most 0.5 | not run | | |
 
 From the sign-off run (signoff run signoff/hunmira.toml) of commit dd53dcb in a clean clone by .ci/run, 2026-12-25.

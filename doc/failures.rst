@@ -245,6 +245,13 @@ needs a change to the circuit rather than to its sizes, for example a
 summing and conversion stage that keeps pfet_01v8_lvt mirrors out of the
 signal path or a trimmed offset.
 
+A later trial halved the PMOS pair (W=12) and set the summing and
+conversion units to W=3 L=0.6, for 8.53 mV (scratch runs f3). It kept the
+stretch bandwidth on the schematic core, but raised the delay against a
+10 uA threshold at ss to 14.65 ns. On the extracted core the stretch row
+is met without it (102.2 MHz at tt in the sign-off run of commit
+dd53dcb), so it was not adopted.
+
 14. Offset bench
 ----------------
 

@@ -36,7 +36,6 @@ for arg in sys.argv[1:]:
         P[key] = float(value)
 
 
-
 def core_unit(name, instance):
     """Width and length of one hm_core unit, as make size wrote them."""
     text = open("ip/hm_core.spice").read()

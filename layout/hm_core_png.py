@@ -12,18 +12,21 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from hm_core import LAYER  # noqa: E402
+
 GDS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/hm_core.gds")
 PNG = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/hm_core.png")
 
 # drawing order, bottom first: layer, colour, opacity
 STYLE = [
-    ((65, 44), "#9c8a4a", 0.55),   # tap
-    ((65, 20), "#3fa34d", 0.55),   # diff
-    ((66, 20), "#d23c3c", 0.60),   # poly
-    ((67, 20), "#7f6fd6", 0.35),   # li
-    ((68, 20), "#2f7fd0", 0.35),   # met1
-    ((69, 20), "#e08a2a", 0.40),   # met2
-    ((68, 44), "#111111", 0.90),   # via
+    (LAYER["tap"],  "#9c8a4a", 0.55),
+    (LAYER["diff"], "#3fa34d", 0.55),
+    (LAYER["poly"], "#d23c3c", 0.60),
+    (LAYER["li"],   "#7f6fd6", 0.35),
+    (LAYER["met1"], "#2f7fd0", 0.35),
+    (LAYER["met2"], "#e08a2a", 0.40),
+    (LAYER["via"],  "#111111", 0.90),
 ]
 
 library = gdstk.read_gds(GDS)
@@ -34,7 +37,7 @@ for (layer, datatype), colour, alpha in STYLE:
     axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
 
 for label in cell.get_labels():
-    if label.layer in (68, 69):
+    if label.layer in (LAYER["met1"][0], LAYER["met2"][0]):
         x, y = label.origin
         axes.text(x, y, label.text, fontsize=7, ha="center", va="center", weight="bold",
                   bbox=dict(boxstyle="round,pad=0.15", facecolor="white", edgecolor="none", alpha=0.8))

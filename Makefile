@@ -2,7 +2,12 @@
 # Makefile: Hunmira build, benches and tests
 # ----------------------------------------------------------------------------
 
-PYTHON ?= python3
+# Every Python step runs in a virtual environment under build/, because a
+# Debian system python3 refuses pip installs. Putting its bin first on PATH
+# hands the same interpreter to signoff's command benches.
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/hunmira.toml
 CORE   := signoff/hm_core.toml
 B ?= main
@@ -12,10 +17,11 @@ PACKAGES := numpy scipy matplotlib pytest gdstk
 
 .PHONY: tables size bench signoff mismatch crossings test layout model datasheet
 
-# Python packages, once a build folder
+# virtual environment and Python packages, once a build folder
 build/packages.stamp:
-	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
-	@mkdir -p build && touch $@
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check $(PACKAGES)
+	@touch $@
 
 tables: build/packages.stamp
 	$(PYTHON) -m hunmira.tables --out build/tables

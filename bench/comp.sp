@@ -110,20 +110,9 @@ foreach k 1 2 3
   dc Vdelta 0.05 -0.05 -0.1m
   let trip_down_$tag = $fail
   meas dc trip_down_$tag when v(comp)=$half rise=1
-  let down = trip_down_$tag
-  set down = "$&down"
-  if down < 1e29
-    let offset = 1e3*down
+  if trip_down_$tag < 1e29
+    let offset = 1e3*trip_down_$tag
     echo "offset_{$tag}_mv = $&offset"
-  end
-
-  * trip point, INN swept up through VTH
-  dc Vdelta -0.05 0.05 0.1m
-  let trip_up_$tag = $fail
-  meas dc trip_up_$tag when v(comp)=$half fall=1
-  if trip_up_$tag < 1e29 and ($down) < 1e29
-    let hyst = 1e3*(trip_up_$tag - ($down))
-    echo "hyst_{$tag}_mv = $&hyst"
   end
 end
 

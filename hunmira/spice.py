@@ -24,11 +24,15 @@ def pdk_root():
     return kit
 
 
-def run(deck, folder):
-    """Run one deck in batch mode, one thread, and return its log."""
+def run(deck, folder, root=None):
+    """Run one deck in batch mode, one thread, and return its log. With a
+    root, relative .include paths of the deck resolve from there."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    init = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
+    if root is not None:
+        init += f"setcs sourcepath = ( $sourcepath '{Path(root).resolve()}' )\n"
+    (folder / ".spiceinit").write_text(init)
     path = folder / "run.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,

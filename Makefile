@@ -56,7 +56,12 @@ layout: build/packages.stamp
 	$(PYTHON) layout/hm_core.py
 	signoff extract $(CORE) hm_core
 
+# model parameters at one corner, the table under build/model/$(C)
+model: build/packages.stamp layout
+	signoff sim $(CONFIG) model --corner $(C) --out build/model/$(C)
+	@cat build/model/$(C)/spec/model/$(C)/parameters.md
+
 # not built yet, listed in signoff/pending
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1

@@ -15,7 +15,7 @@ C ?= tt
 
 PACKAGES := numpy scipy matplotlib pytest gdstk
 
-.PHONY: tables size bench signoff mismatch crossings test layout model datasheet
+.PHONY: tables size bench signoff mismatch crossings test layout model distortion datasheet
 
 # virtual environment and Python packages, once a build folder
 build/packages.stamp:
@@ -60,6 +60,10 @@ layout: build/packages.stamp
 model: build/packages.stamp layout
 	signoff sim $(CONFIG) model --corner $(C) --out build/model/$(C)
 	@cat build/model/$(C)/spec/model/$(C)/parameters.md
+
+# transistor THD of the 40 uA plus 35 uA sine at one corner, outside CI
+distortion: build/packages.stamp layout
+	signoff sim bench/distortion.toml distortion --corner $(C) --out build/distortion/$(C)
 
 # not built yet, listed in signoff/pending
 datasheet:

@@ -17,12 +17,13 @@ def stack(core):
     cascode = netlist.by_terminals(core, "OUT", "VCAS", None)
     if not cascode:
         raise netlist.NetlistError("no device with gate VCAS and a diffusion on OUT")
-    inner = set()
+    inner = {}
     for device, orientation in cascode:
-        inner.add(device.nodes[2] if orientation == 1 else device.nodes[0])
+        net = device.nodes[2] if orientation == 1 else device.nodes[0]
+        inner.setdefault(net.upper(), net)
     if len(inner) != 1:
         raise netlist.NetlistError(f"the cascode fingers meet at {sorted(inner)}, not one net")
-    y2 = inner.pop()
+    y2 = inner.popitem()[1]
     shifter = netlist.by_terminals(core, y2, "G", "X2")
     if not shifter:
         raise netlist.NetlistError(f"no device from {y2} to X2 with gate G")

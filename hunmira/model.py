@@ -27,6 +27,7 @@ SWEEP         = (5e-6, 100e-6, 0.25e-6)
 ERROR_POINTS  = (5e-6, 10e-6, 50e-6, 100e-6)
 ROUT_LEVELS   = (0.5, 1.0, 1.6)
 HELD          = ("IN", "G", "X2", "Y2", "VCAS", "OUT", "SNS")
+BIAS_LEVELS   = (5e-6, 7.5e-6, 10e-6, 15e-6, 20e-6, 30e-6, 40e-6, 50e-6, 60e-6, 75e-6, 100e-6)
 ADMITTANCE_HZ = 1e6
 AC_GRID       = (100e3, 3e9, 50)          # start, stop, points a decade
 OVERDRIVES_MV = (5, 10, 20, 50, 100, 200, 400)
@@ -136,33 +137,49 @@ VPR   SNS  OUT  0
 """
 
 
-def operating_point(run, groups, inner):
-    """gm, gds and gmbs of each device group at 50 uA, summed over its units
-    from ngspice's operating point, with the node voltages. gm, gds and
-    gmbs do not depend on which diffusion a netlist names the drain."""
-    control = ["op"]
+@dataclass
+class Point:
+    level: float                # source setting
+    devices: dict               # group: summed gm, gds, gmbs, id
+    voltages: dict              # HELD node: volts
+    iout: float
+
+
+def operating_points(run, groups, inner):
+    """gm, gds and gmbs of each device group at every bias level, summed
+    over its units from ngspice's operating point, with the node voltages.
+    gm, gds and gmbs do not depend on which diffusion a netlist names the
+    drain."""
     nodes = {node: f"v({node})" for node in HELD if node != "Y2"}
     nodes["Y2"] = f"v(xcore.{inner})"
-    for node, vector in nodes.items():
-        control += [f"let v_{node.lower()} = {vector}", f'echo "v_{node.lower()} = $&v_{node.lower()}"']
-    control += ['let iout = i(VPR)', 'echo "iout = $&iout"']
-    for units in groups.values():
-        for device, _ in units:
-            probe = f"@m.xcore.{device.name.lower()}.{FET}"
+    control = []
+    for level_index, level in enumerate(BIAS_LEVELS):
+        control += [f"alter iin dc = {level:.6g}", "op"]
+        for node, vector in nodes.items():
+            key = f"v_{node.lower()}_{level_index}"
+            control += [f"let {key} = {vector}", f'echo "{key} = $&{key}"']
+        control += [f"let iout_{level_index} = i(VPR)", f'echo "iout_{level_index} = $&iout_{level_index}"']
+        for units in groups.values():
+            for device, _ in units:
+                probe = f"@m.xcore.{device.name.lower()}.{FET}"
+                for quantity in ("gm", "gds", "gmbs", "id"):
+                    key = f"{device.name.lower()}_{quantity}_{level_index}"
+                    control += [f"let {key} = {probe}[{quantity}]", f'echo "{key} = $&{key}"']
+    found = run.simulate("op", run.deck("model operating points", CHANNEL, "\n".join(control)))
+
+    points = []
+    for level_index, level in enumerate(BIAS_LEVELS):
+        keys = [f"v_{node.lower()}_{level_index}" for node in HELD]
+        voltages = dict(zip(HELD, need(found, keys, "operating points")))
+        devices = {}
+        for name, units in groups.items():
+            devices[name] = {}
             for quantity in ("gm", "gds", "gmbs", "id"):
-                key = f"{device.name.lower()}_{quantity}"
-                control += [f"let {key} = {probe}[{quantity}]", f'echo "{key} = $&{key}"']
-    found = run.simulate("op", run.deck("model operating point", CHANNEL, "\n".join(control)))
-    voltages = dict(zip(HELD, need(found, [f"v_{node.lower()}" for node in HELD], "operating point")))
-    devices = {}
-    for name, units in groups.items():
-        sums = {}
-        for quantity in ("gm", "gds", "gmbs", "id"):
-            keys = [f"{device.name.lower()}_{quantity}" for device, _ in units]
-            sums[quantity] = sum(need(found, keys, "operating point"))
-        devices[name] = sums
-    iout, = need(found, ["iout"], "operating point")
-    return devices, voltages, iout
+                keys = [f"{device.name.lower()}_{quantity}_{level_index}" for device, _ in units]
+                devices[name][quantity] = sum(need(found, keys, "operating points"))
+        iout, = need(found, [f"iout_{level_index}"], "operating points")
+        points.append(Point(level, devices, voltages, iout))
+    return points
 
 
 @dataclass
@@ -172,33 +189,43 @@ class Admittance:
     iout_held: float
 
 
-def node_admittance(run, voltages, cells_text, inner):
+def node_admittance(run, points, cells_text, inner):
     """Y[j, k] = I_j / V_k with every node of HELD held by a source at its
     operating point and node k driven at ADMITTANCE_HZ, I_j the current the
-    source of node j pushes into the blocks. C = Im(Y)/w takes overlap,
-    junctions, wiring and the direction of conduction as the devices have
-    them, far below the poles."""
+    source of node j pushes into the blocks, at every bias level. C = Im(Y)/w
+    takes overlap, junctions, wiring and the direction of conduction as the
+    devices have them, far below the poles."""
     body = [held_core(cells_text, inner), f"XCORE IN OUT G X2 VCAS 0 {inner} hm_core_held"]
-    body += [f"VH{node} {node} 0 dc {voltages[node]:.10g} ac 0" for node in HELD]
-    control = ["op", "let iout_held = -i(vhout)", 'echo "iout_held = $&iout_held"']
-    for column in HELD:
-        source = f"vh{column.lower()}"
-        control += [f"alter {source} acmag = 1", f"ac lin 1 {ADMITTANCE_HZ} {ADMITTANCE_HZ}",
-                    "let w = 2*pi*frequency"]
-        for row in HELD:
-            key = f"{row}_{column}".lower()
-            control += [f"let c_{key} = -imag(i(vh{row.lower()}))/w", f"let g_{key} = -real(i(vh{row.lower()}))",
-                        f'echo "c_{key} = $&c_{key}"', f'echo "g_{key} = $&g_{key}"']
-        control.append(f"alter {source} acmag = 0")
+    body += [f"VH{node} {node} 0 dc {points[0].voltages[node]:.10g} ac 0" for node in HELD]
+    control = []
+    for level_index, point in enumerate(points):
+        control += [f"alter vh{node.lower()} dc = {point.voltages[node]:.10g}" for node in HELD]
+        control += ["op", f"let iout_held_{level_index} = -i(vhout)",
+                    f'echo "iout_held_{level_index} = $&iout_held_{level_index}"']
+        for column in HELD:
+            source = f"vh{column.lower()}"
+            control += [f"alter {source} acmag = 1", f"ac lin 1 {ADMITTANCE_HZ} {ADMITTANCE_HZ}",
+                        "let w = 2*pi*frequency"]
+            for row in HELD:
+                key = f"{row}_{column}_{level_index}".lower()
+                control += [f"let c_{key} = -imag(i(vh{row.lower()}))/w", f"let g_{key} = -real(i(vh{row.lower()}))",
+                            f'echo "c_{key} = $&c_{key}"', f'echo "g_{key} = $&g_{key}"']
+            control.append(f"alter {source} acmag = 0")
     found = run.simulate("admittance", run.deck("model node admittance", "\n".join(body), "\n".join(control)))
+
+    result = []
     size = len(HELD)
-    capacitance, conductance = np.zeros((size, size)), np.zeros((size, size))
-    for j, row in enumerate(HELD):
-        for k, column in enumerate(HELD):
-            key = f"{row}_{column}".lower()
-            capacitance[j, k], conductance[j, k] = need(found, [f"c_{key}", f"g_{key}"], "admittance")
-    iout_held, = need(found, ["iout_held"], "admittance")
-    return Admittance(capacitance, conductance, iout_held)
+    for level_index, point in enumerate(points):
+        capacitance, conductance = np.zeros((size, size)), np.zeros((size, size))
+        for j, row in enumerate(HELD):
+            for k, column in enumerate(HELD):
+                key = f"{row}_{column}_{level_index}".lower()
+                capacitance[j, k], conductance[j, k] = need(found, [f"c_{key}", f"g_{key}"], "admittance")
+        iout_held, = need(found, [f"iout_held_{level_index}"], "admittance")
+        if abs(iout_held - point.iout) > 1e-3 * abs(point.iout):
+            raise ModelError(f"the held run carries {iout_held} A at {point.level} A, the channel {point.iout} A")
+        result.append(Admittance(capacitance, conductance, iout_held))
+    return result
 
 
 @dataclass
@@ -515,6 +542,25 @@ def poles_and_zeros(system):
     return listed(poles), listed(zeros)
 
 
+@dataclass
+class Channel:
+    levels: np.ndarray          # bias levels of the source
+    systems: list               # one System a level
+
+    def at(self, current):
+        return self.systems[list(self.levels).index(current)]
+
+    def gains(self):
+        return np.array([response(system, [0.0])[0].real for system in self.systems])
+
+
+def group_delay(system, frequency):
+    """tau = -d(arg H)/dw of the probe current at one frequency."""
+    low, high = frequency * 0.99, frequency * 1.01
+    phase = np.unwrap(np.angle(response(system, [low, high])))
+    return float(-(phase[1] - phase[0]) / (2 * np.pi * (high - low)))
+
+
 def settle(system, time, drive, unknown):
     """x(t) of C dx/dt + G x = b u(t) by backward Euler, from the DC solution
     at u(0), returning one unknown."""
@@ -590,16 +636,29 @@ def thd_pct(time, signal, frequency):
     return float(np.sqrt(sum(spectrum[k * cycles] ** 2 for k in HARMONICS)) / fundamental * 100)
 
 
-def distortion_pct(system, curve):
-    """THD of Iout for 40 uA plus a 35 uA, 1 MHz sine: the sine passes the
-    sampled transfer curve, then the model's poles normalised to unity at
-    DC. The first cycles are dropped as start-up."""
+def distortion_pct(channel, curve):
+    """THD of Iout for 40 uA plus a 35 uA, 1 MHz sine. The sine passes the
+    sampled transfer curve and then a lag whose time constant follows the
+    output current:
+        dIout/dt = (Iout_static(Iin) - Iout) / tau(Iout)
+    tau(I) is the group delay at 1 MHz of the network at bias I, from its
+    poles and zeros, and falls from about 7 ns at 5 uA to 2 ns at 100 uA as
+    Mb2 moves from weak to strong inversion. That change of lag over the
+    cycle, not the curve, sets most of the distortion at 1 MHz. Backward
+    Euler, the first cycles dropped as start-up."""
     bias, amplitude, frequency = SINE
     step = 1 / (frequency * SINE_POINTS)
     time = np.arange(SINE_CYCLES * SINE_POINTS) * step
     static = curve(bias + amplitude * np.sin(2 * np.pi * frequency * time))
-    gain = response(system, [0.0])[0].real
-    output = settle(system, time, static, system.probe) / gain
+    lags = np.array([group_delay(system, frequency) for system in channel.systems])
+    if np.any(lags <= 0):
+        raise ModelError("a bias level of the network leads instead of lagging")
+    output = np.empty_like(static)
+    output[0] = static[0]
+    for n in range(1, len(time)):
+        level = np.interp(output[n - 1], curve.iout, curve.iin)
+        ratio = step / np.interp(level, channel.levels, lags)
+        output[n] = (output[n - 1] + ratio * static[n]) / (1 + ratio)
     kept = SINE_DROPPED * SINE_POINTS
     return thd_pct(time[kept:], output[kept:], frequency)
 
@@ -655,10 +714,8 @@ def build(run, cells_path):
         raise netlist.NetlistError(f"{cells_path} holds no hm_core")
     groups, inner = core_devices(core)
 
-    devices, voltages, iout = operating_point(run, groups, inner)
-    admittance = node_admittance(run, voltages, text, inner)
-    if abs(admittance.iout_held - iout) > 1e-3 * iout:
-        raise ModelError(f"the held run carries {admittance.iout_held} A, the channel {iout} A")
+    points = operating_points(run, groups, inner)
+    admittances = node_admittance(run, points, text, inner)
     curve = transfer_curve(run, groups)
     rout = output_resistance(run)
     table = comparator_delay(run)
@@ -666,11 +723,15 @@ def build(run, cells_path):
     frequency, transistors = transistor_response(run)
     delay_transistors = transistor_delay(run)
 
-    system = nodal_system(devices, admittance)
+    channel = Channel(np.array(BIAS_LEVELS), [nodal_system(point.devices, admittance)
+                                               for point, admittance in zip(points, admittances)])
+    centre = BIAS_LEVELS.index(BIAS)
+    devices, admittance, system = points[centre].devices, admittances[centre], channel.at(BIAS)
     if abs(frequency[0] / AC_GRID[0] - 1) > 1e-6 or frequency[-1] < AC_GRID[1] * 0.99:
         raise ModelError(f"the transistor run spans {frequency[0]} to {frequency[-1]} Hz")
     model = np.abs(response(system, frequency))
     model_bw, transistor_bw = minus_3db(frequency, model), minus_3db(frequency, transistors)
+    level_bw = [minus_3db(frequency, np.abs(response(one, frequency))) for one in channel.systems]
     poles, zeros = poles_and_zeros(system)
     fit = transfer_fit(curve.iin, curve.iout)
     delay_rise, delay_fall = predicted_delay(system, curve, table)
@@ -683,9 +744,10 @@ def build(run, cells_path):
         "model_bw_mhz": model_bw / 1e6,
         "transistor_bw_mhz": transistor_bw / 1e6,
         "bw_error_pct": bw_error_pct(model_bw, transistor_bw),
+        "model_bw_10u_mhz": level_bw[BIAS_LEVELS.index(10e-6)] / 1e6,
         "model_gain_dc": float(model[0]),
         "transistor_gain_dc": float(transistors[0]),
-        "thd_pct": distortion_pct(system, curve),
+        "thd_pct": distortion_pct(channel, curve),
         "fit_gain": fit.gain,
         "fit_offset_ua": fit.offset * 1e6,
         "fit_curvature_per_ma": fit.curvature * 1e-3,
@@ -734,6 +796,9 @@ def build(run, cells_path):
                        [(level, rise * 1e9, fall * 1e9) for level, (rise, fall) in table.items()]),
         "noise": (["frequency_hz", "ngspice_pa_rthz", "with_resistor_pa_rthz"],
                   list(zip(noise_frequency, noise_density * 1e12, total_density * 1e12))),
+        "levels": (["iin_ua", "model_bw_mhz", "gain_dc"],
+                   [(level * 1e6, bw / 1e6, gain)
+                    for level, bw, gain in zip(BIAS_LEVELS, level_bw, channel.gains())]),
         "capacitance": (["row"] + [f"{node}_ff" for node in HELD],
                         [[node] + list(admittance.capacitance[j] * 1e15) for j, node in enumerate(HELD)]),
     }

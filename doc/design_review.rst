@@ -68,7 +68,10 @@ second review's case last.
      - The model predicts the pole and zero from operating-point values
        and node capacitances, and fits nothing from the AC response it
        is compared with.
-     - Model bench, not built yet and listed as pending.
+     - model bench at every corner (model_bandwidth row). Its node
+       capacitances are held-node admittances without the source, which
+       the model adds once, and no parameter comes from the channel's AC
+       response it is compared with.
    * - 6
      - At 50 uA the comparator sits on its trip point, and the second
        stage, output inverter and load idle near mid-rail, for 0.71 to
@@ -108,14 +111,16 @@ second review's case last.
      - m = 7/4 sets the slope and Ib2 the offset. The error at 5 uA
        still spreads from -26 % to +53 % over corners, because Mb2
        enters weak inversion there.
-     - dc bench, which prints the error at 5 and 100 uA. The model's
-       transfer curve is not built yet.
+     - dc bench, which prints the error at 5 and 100 uA, and the
+       model's transfer curve from 5 to 100 uA at every corner, plotted
+       in the datasheet.
    * - 11
      - Mb2 is in weak inversion at low current, so MM2 leaves triode
        below about 20 uA.
      - Cosmetic
      - Report the region of both mirror devices over the DC sweep.
-     - Model bench DC sweep, not built yet and listed as pending.
+     - The model's DC sweep reports the current above which each mirror
+       device stays in triode (mm2_triode_from_ua), at every corner.
    * - 12
      - At ss_cold, 1.62 V and R = 12 kOhm, an 80 uA threshold puts VTH
        at 0.66 V. A step from 10 to 90 uA takes SNS to 0.54 V, and an
@@ -229,3 +234,85 @@ scratch run is named.
        with its best figure. The trip point of the whole channel has a
        sigma of 2.53 % of 50 uA (scratch run of the main bench with 30
        samples at tt).
+
+3. Third round
+--------------
+
+The plan of the model, its planted fault and the datasheet was reviewed
+with the built cells and the extracted core. The cases are listed below
+with the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - ngspice's operating-point capacitances of BSIM4 leave out overlap
+       (one MM1 unit reads cgg = 24.6 fF against 27.4 fF from its gate
+       admittance) and are signed by the direction of conduction. Mapped
+       by netlist order, Mb1 written as (IN, G, G) loses its gate-source
+       capacitance and Mc's lands on OUT.
+     - Blocks the model bandwidth row
+     - Node capacitances come from the admittance of IN, G, X2, Y2,
+       VCAS, OUT and SNS, each held at its operating point and driven at
+       1 MHz. Only gm, gds and gmbs come from the operating point, and
+       they read the same for a unit written in either order.
+     - model bench at every corner (model_bandwidth row), and a test
+       that runs the held-node admittance on a netlist with one Mb1 unit
+       and one Mc finger written reversed and a lower-case Y2, and finds
+       the schematic's matrix within 1e-4.
+   * - 22
+     - A low-order fit of the transfer curve smooths the knee near 5 uA
+       that the 40 uA plus 35 uA sine reaches, and weights 75 to 100 uA,
+       which the sine never reaches.
+     - Blocks the meaning of the distortion row
+     - The sine passes the sampled curve with monotone interpolation,
+       and the fit is printed only as a parameter. Building the model
+       showed that at 1 MHz most of the distortion comes from the lag
+       that grows at low current, so the lag of every bias level is
+       applied as well (failure note 17).
+     - model bench (distortion row). Tests with known H2 and H3 (THD
+       0.461 %), a record of part cycles refused, and a lag that follows
+       the current. make distortion gives 0.462 % (tt) and 0.464 %
+       (ff_hot) on the transistors against 0.467 % and 0.464 % from
+       scratch runs of the model bench.
+   * - 23
+     - The kit's res_high_po sets isnoisy=0, so .noise leaves out the
+       thermal noise of the 10 kOhm stage and of the bias resistors.
+     - Blocks an honest noise figure
+     - The noise figures are labelled as .noise estimates and add
+       4kT/R of the 10 kOhm stage by hand, reduced by R/(R + rout). The
+       bias cell's resistors are not added. They reach Iout only through
+       VCAS and NBIAS, which the cascode and the bias loop attenuate.
+     - noise_estimate figures of the model bench at every corner, read
+       through a 1 Ohm current-controlled source on the probe, with the
+       band (1 kHz to 50 MHz) printed.
+   * - 24
+     - A fault at the transfer curve's operating point (two Ib2 units
+       short) moves the model's error, but a transistor row catches it
+       in the same way, so it proves nothing of the model.
+     - Blocks the fault that must move a model figure
+     - A route load written in picofarads in the bias generator puts
+       10 pF on G, 5 pF on X2 and 10 pF on IN. An own row holds the
+       model's predicted bandwidth to 50 MHz.
+     - The planted fault in the channel's configuration. A scratch run
+       of the model bench at tt with the patch applied gave 8.12 MHz
+       from the model and 8.09 MHz from the transistors (error 0.45 %),
+       against 101.7 MHz and 102.2 MHz (0.42 %) without it.
+   * - 25
+     - Tests of the model code that cannot fail: a curve with only H2
+       passes code that drops H3 or adds harmonics linearly, and
+       bw_error_pct is 15.9 % or 18.9 % for 70 MHz against 83.25 MHz
+       depending on the denominator.
+     - Degrades trust in the model
+     - Known-answer tests of the model's own code.
+     - pytest: single pole within 2 %, the IN and G loop with its
+       -3 dB frequency and damping worked by hand, known H2 and H3, a
+       reversed netlist, 15.916 % with the transistors as denominator,
+       worst picks in either order, and a missing, empty or garbled
+       ngspice output that fails.

@@ -260,3 +260,47 @@ sweep with find at=, which ngspice rejected at 0.9 V as outside the sweep's
 interval. The bench now takes the first and last points of the COMP
 vector. A scratch copy with a window of +/-5 mV failed 21 of 30 samples and
 left the row not measured, as intended for a trip point outside the sweep.
+
+15. Comparator hysteresis read as noise
+---------------------------------------
+
+The comp bench printed a hysteresis at every threshold from a second DC
+sweep of INN upward. The figures were 1e-7 to 5e-7 mV with either sign at
+tt and ss, because the comparator has no positive feedback and trips at
+the same level in both directions. They were solver noise, so the upward
+sweep and its figures were removed when the bench was reduced to one
+fixture looped over its three thresholds.
+
+16. Model bandwidth with free inner nodes
+-----------------------------------------
+
+The first cut of the model held IN, G, X2, OUT and SNS for the admittance
+run and left the cascode node Y2 and VCAS free. Its bandwidth at tt read
+110.6 MHz against 102.2 MHz from the transistors (+8.3 %), and the held
+capacitances moved by up to 76 fF between 1 MHz and 100 MHz. VCAS is held
+by the replica through its offset resistor, 37 kOhm in all, against 703 fF
+of decoupling and cascode gates, which puts a pole near 6 MHz. Y2 carries
+the cascode's own capacitance. Both folded frequency-dependent currents
+into the five-node matrix. A check that solved the same network with the
+admittances taken at each frequency gave the transistor response exactly.
+Y2 (brought out of the netlist as a port) and VCAS are now held and kept
+as nodes of the model, with the replica's output conductance from the VCAS
+admittance. The error at tt fell to 0.42 % (scratch runs at tt).
+
+17. Model distortion from the transfer curve alone
+--------------------------------------------------
+
+The sampled transfer curve passed through the poles at 50 uA gave a THD of
+0.096 % at tt for 40 uA plus a 35 uA, 1 MHz sine, against 0.462 % from a
+transient of the transistors (make distortion C=tt). The same transient
+with a 100 kHz sine gave 0.106 %, so the curve sets only the low-frequency
+part. At 1 MHz the output lags the input by 5.6 ns near 7 uA and by 2.0 ns
+near 73 uA, because Mb2 leaves strong inversion at low current and every
+pole of the network moves down with it. A first repair interpolated the
+network between bias levels and scheduled it on the input current. It gave
+0.132 %, because a step of the input moves the network to its fast state
+before the circuit has moved. The model now builds the network at eleven
+bias levels, takes each level's group delay at 1 MHz, and applies a lag
+that follows the output current to the sampled curve. It gives 0.467 % at
+tt against the transistors' 0.462 %, and 0.464 % at ff_hot against
+0.464 %.

@@ -349,6 +349,8 @@ def output_noise(run):
     body = CHANNEL + "HNS   NOUT 0    VPR 1\n"
     control = ["noise v(NOUT) IIN dec 20 100 1g", "setplot noise1", "wrdata noise.txt onoise_spectrum"]
     run.simulate("noise", run.deck("model output noise", body, "\n".join(control)))
+    if "KLU" in (run.folder / "noise" / "run.log").read_text():
+        raise ModelError("the noise run used KLU, which breaks .noise")
     data = run.table("noise", "noise.txt", ["density"])
     return data["x"], data["density"]
 

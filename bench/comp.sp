@@ -31,7 +31,9 @@ IB       VDD      nbias  10u
 XMB      nbias    nbias  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 REN      en_src   en     1k
 RP       vth      inp    10k
-ES       sns      vth    delta 0 1
+* SNS hangs from VDD through the resistor, so INN never rises above VDD.
+* At the top threshold the upward steps stop there.
+BS       sns      0      V = min(v(vth) + v(delta), {vdd})
 RN       sns      inn    10k
 XC       vddc 0 en inp inn nbias comp hm_comp
 XL       comp 0 0 VDD VDD load sky130_fd_sc_hd__inv_2

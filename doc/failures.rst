@@ -304,3 +304,14 @@ bias levels, takes each level's group delay at 1 MHz, and applies a lag
 that follows the output current to the sampled curve. It gives 0.467 % at
 tt against the transistors' 0.462 %, and 0.464 % at ff_hot against
 0.464 %.
+
+18. Comparator steps above the supply
+-------------------------------------
+
+At the top threshold (VTH = VDD - 0.1 V) the comp bench stepped INN to
+VDD + 0.3 V, a level that SNS cannot reach because it hangs from VDD
+through the resistor. The falling COMP edge there was measured with four
+times the overdrive the channel can give. The upward steps now stop at
+VDD. The high-threshold delay rose from 4.92 to 5.45 ns at ss and reads
+5.21 ns at ss_cold and 5.09 ns at ff_hot (scratch runs of the comp bench),
+within the 6 ns row.

@@ -56,11 +56,14 @@ def extracted_cells(folder):
     return cells
 
 
-def netlist_text(label, extracted):
+def netlist_text(label, extracted, figure=""):
     # signoff keeps the label "schematic" where an extracted cell runs among schematic ones
+    cells = label
     if label == "schematic" and extracted:
-        return f"{', '.join(extracted)} extracted, other cells schematic"
-    return label
+        cells = f"{', '.join(extracted)} extracted, other cells schematic"
+    if figure.startswith("model."):
+        return f"model, from block runs ({cells})"
+    return cells
 
 
 def table(rows, limits, extracted=()):
@@ -73,7 +76,7 @@ def table(rows, limits, extracted=()):
         where, value = worst([(r["where"], r["value"]) for r in picked], limit.get("min"), limit.get("max"))
         source = next(r for r in picked if r["where"] == where)
         shown = f"{value:.4g} {source['unit']}".strip()
-        netlist = netlist_text(source["netlist"], extracted)
+        netlist = netlist_text(source["netlist"], extracted, limit.get("figure", ""))
         lines.append(f"| {name} | {limit['text']} | {shown} | {where} | {netlist} |")
     return "\n".join(lines)
 
@@ -89,7 +92,8 @@ def read_limits(path):
             bounds.append(f"at least {spec['min']}")
         if "max" in spec:
             bounds.append(f"at most {spec['max']}")
-        limits[spec["name"]] = {"text": ", ".join(bounds), **{k: spec[k] for k in ("min", "max") if k in spec}}
+        limits[spec["name"]] = {"text": ", ".join(bounds), "figure": spec["figure"],
+                                **{k: spec[k] for k in ("min", "max") if k in spec}}
     return limits
 
 

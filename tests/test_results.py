@@ -76,3 +76,10 @@ def test_table_names_the_extracted_cell():
     text = results.table(rows, limits, ["hm_core"])
     assert "| hm_core extracted, other cells schematic |" in text
     assert "| schematic |" in results.table(rows, limits)
+
+
+def test_table_marks_model_figures():
+    rows = [{"row": "model_bandwidth", "where": "ss", "value": 0.5, "unit": "%", "netlist": "schematic"}]
+    limits = {"model_bandwidth": {"text": "at most 15", "max": 15, "figure": "model.bw_error_pct"}}
+    text = results.table(rows, limits, ["hm_core"])
+    assert "| model, from block runs (hm_core extracted, other cells schematic) |" in text

@@ -10,6 +10,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/hunmira.toml
 CORE   := signoff/hm_core.toml
+RUN    := build/signoff/hunmira
 B ?= main
 C ?= tt
 
@@ -61,7 +62,17 @@ model: build/packages.stamp layout
 	signoff sim $(CONFIG) model --corner $(C) --out build/model/$(C)
 	@cat build/model/$(C)/spec/model/$(C)/parameters.md
 
-# not built yet, listed in signoff/pending
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# doc/datasheet.rst and its plots from the sign-off run in $(RUN). The run,
+# and the layout that it needs, are made only when it left no report.json.
+# Keep $(MAKE) out of this recipe: make -n runs such lines, and so would
+# start a sign-off.
+ifeq ($(wildcard $(RUN)/report.json),)
+datasheet: layout
+endif
+datasheet: build/packages.stamp
+	@if [ -f $(RUN)/report.json ]; then \
+	  echo "make $@: using the sign-off run in $(RUN)"; \
+	else \
+	  signoff run $(CONFIG) --out $(RUN); \
+	fi
+	$(PYTHON) -m hunmira.datasheet --run $(RUN) --config $(CONFIG)

@@ -9,6 +9,7 @@ VENS  VENS 0    {vdd}
 
 .control
 tran 1n 4.3u
+wrdata main_wave.txt v(SNS) v(VTH) v(COMP) i(VPR)
 let half = v(VDD)[0]/2
 let trip = -1
 meas tran trip when v(COMP) = half rise=1

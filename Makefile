@@ -10,6 +10,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/hunmira.toml
 CORE   := signoff/hm_core.toml
+RUN    := build/signoff/hunmira
 B ?= main
 C ?= tt
 
@@ -65,7 +66,15 @@ model: build/packages.stamp layout
 distortion: build/packages.stamp layout
 	signoff sim bench/distortion.toml distortion --corner $(C) --out build/distortion/$(C)
 
-# not built yet, listed in signoff/pending
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# doc/datasheet.rst and its plots from the sign-off run in $(RUN), which is
+# made first, with the layout it needs, only when it left no report.json
+ifeq ($(wildcard $(RUN)/report.json),)
+datasheet: layout
+endif
+datasheet: build/packages.stamp
+	@if [ -f $(RUN)/report.json ]; then \
+	  echo "make $@: using the sign-off run in $(RUN)"; \
+	else \
+	  signoff run $(CONFIG) --out $(RUN); \
+	fi
+	$(PYTHON) -m hunmira.datasheet --run $(RUN) --config $(CONFIG)

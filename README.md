@@ -18,7 +18,7 @@ The mirror devices MM1 and MM2 both work in triode. A diode-connected level shif
 
 ## 1. Results
 
-The table below gives the worst figure of each locked row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every channel bench simulates hm_core as Magic extracted it from the drawn layout (capacitance only), with hm_bias, hm_iv and hm_comp as schematics that carry estimated wire loads. signoff's own table marks these figures "schematic", although the hm_core netlist of the run is the extracted one, so the Netlist column below is taken from the run's netlists folder. The model rows are not built yet and are listed in signoff/pending.
+The table below gives the worst figure of each locked row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every channel bench simulates hm_core as Magic extracted it from the drawn layout (capacitance only), with hm_bias, hm_iv and hm_comp as schematics that carry estimated wire loads. signoff's own table marks these figures "schematic", although the hm_core netlist of the run is the extracted one, so the Netlist column below is taken from the run's netlists folder. The model rows are figures of the model bench (section 5), which takes every parameter from block runs of the same cells at each corner.
 
 <!-- results, written by python3 -m hunmira.results -->
 | Row | Limit | Worst | Corner | Netlist |
@@ -73,7 +73,7 @@ The threshold range covers sense currents of 5 to 100 uA at every corner. At 100
 
 ## 3. Running it
 
-On a machine with the kit under PDK_ROOT, ngspice 45, Magic, netgen, KLayout and signoff installed, the first command runs the main job, the whole channel at tt, and the second runs the tests and the whole sign-off. Both install the Python packages first and draw and extract the core.
+On a machine with the kit under PDK_ROOT, ngspice 45, Magic, netgen, KLayout and signoff installed, the first command runs the main job, the whole channel at tt, and the second runs the tests and the whole sign-off. Both install the Python packages into a virtual environment under build/venv first, so they also work where the system's python3 refuses pip installs, and both draw and extract the core.
 
 ```
 make bench B=main C=tt
@@ -95,9 +95,28 @@ The targets are listed below.
 | make test | pytest, then `signoff run` on signoff/hm_core.toml and signoff/hunmira.toml |
 | make mismatch | 200 mismatch samples of the dc bench at tt, outside CI |
 | make crossings | the shortest bench of each block at the crossing corners of bench/crossings.toml, outside CI |
-| make model, make datasheet | not built yet, listed in signoff/pending |
+| make model C=ff | the model bench at one corner through signoff sim, its parameter table under build/model/ff |
+| make distortion C=tt | transistor THD of the 40 uA plus 35 uA, 1 MHz sine at one corner, for comparison with the model's, outside CI |
+| make datasheet | doc/datasheet.rst and its plots from the sign-off run in build/signoff/hunmira, which it makes first when none is there |
 
-## 5. Layout
+## 5. Model
+
+The model in hunmira/model.py runs as the model bench and describes the channel's errors, bandwidth, delay and noise from block runs at one corner. The blocks are the same cells as in every other bench, with hm_core extracted. The parameters and their runs are listed below.
+
+| Parameter | Block run |
+|---|---|
+| Static transfer curve | DC sweep of the source from 5 to 100 uA in 0.25 uA steps into hm_iv, kept as the sampled curve and summarised by a quadratic fit with its worst residual. The region of MM1 and MM2 is read at every point |
+| Output resistance | 1 kHz AC with OUT held at 0.5, 1.0 and 1.6 V at 50 uA |
+| gm, gds and gmbs of MM1, MM2, Mb1, Mb2 and Mc | operating points at eleven source currents from 5 to 100 uA, each device found by its terminals in either diffusion order |
+| Capacitance matrix of IN, G, X2, Y2, VCAS, OUT and SNS | admittance at 1 MHz with every one of those nodes held at its operating point, at the same eleven currents |
+| Comparator delay against overdrive | hm_comp alone, steps of 5 to 400 mV about VTH = VDD - 0.5 V |
+| Output current noise | .noise at 50 uA, read through a 1 Ohm current-controlled source on the probe |
+
+A nodal solve of these values, with the source's 100 kOhm and 0.5 pF added once, gives the poles, zeros and -3 dB bandwidth. The same command runs an AC analysis of the whole channel on transistors and prints both bandwidths and their difference, which the model_bandwidth row holds to 15 %. Nothing in the model is taken from that AC response. The channel's delay is predicted from the network at 50 uA, the transfer curve and the comparator table, and printed beside a run of the delay bench's own deck. Distortion comes from the sampled curve and a lag that follows the current, set by the group delay of the network at each of the eleven currents. At 1 MHz that lag, not the curve, gives most of the distortion (doc/failures.rst, note 17). make distortion gives 0.462 % at tt and 0.464 % at ff_hot on the transistors, against 0.467 % and 0.464 % from the model (scratch runs of the model bench). The noise figures are .noise estimates. The kit's res_high_po makes no thermal noise in ngspice, so the 10 kOhm stage's 4kT/R is added by hand. All errors are untrimmed.
+
+A route load written in picofarads in the bias generator is planted as the model's fault. It puts 10 pF on G, and the own row model_bandwidth_predicted, which holds the model's bandwidth to 50 MHz, must catch it. A scratch run of the model bench at tt with the fault gave 8.12 MHz from the model and 8.09 MHz from the transistors.
+
+## 6. Layout
 
 The drawn core is written by layout/hm_core.py from the unit sizes and instance names of ip/hm_core.spice, so `make size` reaches it with no hand edit. The four matched devices sit in two common-centroid rows under one G strap, each with a dummy at both ends, and the cascode Mc is drawn beside them on shared diffusion. A p-tap ring on VSS encloses the cell. OUT leaves on the far side of Mc, with the VSS column between it and the G and IN straps, because OUT moves against G with a gain of about 15.
 
@@ -105,7 +124,7 @@ The drawn core is written by layout/hm_core.py from the unit sizes and instance 
 
 The picture is drawn from the GDS by layout/hm_core_png.py.
 
-## 6. Repository
+## 7. Repository
 
 The files are laid out as follows.
 
@@ -113,8 +132,8 @@ The files are laid out as follows.
 |---|---|
 | ip/ | one SPICE subcircuit a cell: hm_core, hm_bias (typed out by hm_bias_gen.py), hm_iv, hm_comp and the top level hm_channel |
 | bench/ | plain ngspice testbenches, their common fixture and the crossing-corner configuration |
-| hunmira/ | Python for the tables, the sizes, the margins bench, the netlist reader and the results table |
+| hunmira/ | Python for the tables, the sizes, the margins bench, the netlist reader, the results table, the model, the transistor distortion and the datasheet |
 | layout/ | the gdstk script of hm_core and the script of its picture |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| tests/ | pytest, cases/ and the planted fault patches under faults/ |
-| doc/ | design review record, design failures, crossing corners and the layout picture |
+| tests/ | pytest, its own netlist cases under cases/ and the planted fault patches under faults/ |
+| doc/ | the datasheet with its plots (generated by make datasheet), design review record, design failures, crossing corners and the layout picture |

@@ -300,10 +300,11 @@ with the test or run that now covers each.
      - A route load written in picofarads in the bias generator puts
        10 pF on G, 5 pF on X2 and 10 pF on IN. An own row holds the
        model's predicted bandwidth to 50 MHz.
-     - The planted fault in the channel's configuration. A scratch run
-       of the model bench at tt with the patch applied gave 8.12 MHz
-       from the model and 8.09 MHz from the transistors (error 0.45 %),
-       against 101.7 MHz and 102.2 MHz (0.42 %) without it.
+     - The planted fault in the channel's configuration, caught at
+       every corner. In the CI sign-off run of commit 386e143 the model
+       read 6.59 MHz (ss) to 9.78 MHz (ff) with the fault, against
+       transistors within 0.53 %, and 82.8 to 120.1 MHz without it,
+       within 0.54 %.
    * - 25
      - Tests of the model code that cannot fail: a curve with only H2
        passes code that drops H3 or adds harmonics linearly, and

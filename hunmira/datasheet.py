@@ -441,7 +441,7 @@ def sha256(path):
 def describe_run(run, command):
     run = Path(run)
     commit = git("rev-parse", "--short", "HEAD").strip()
-    dirty = sorted({line[3:].split("/")[0] for line in git("status", "--porcelain", "--", *WATCHED).splitlines()})
+    dirty = sorted(line[3:] for line in git("status", "--porcelain", "--", *WATCHED).splitlines())
     report = run / "report.json"
     if not report.is_file():
         stamp = (run / "spec" / "values.csv").stat().st_mtime
@@ -471,7 +471,7 @@ def run_name(info):
 def run_words(info):
     tree = f"commit {info.commit}"
     if info.dirty:
-        tree += f" with uncommitted changes under {', '.join(name + '/' for name in info.dirty)}"
+        tree += f" with uncommitted changes to {', '.join(info.dirty)}"
     if info.verdict is None:
         words = (f"the run in {info.folder} from {tree}, dated {info.date} by its values.csv, "
                  f"which holds no report.json and so no verdict")

@@ -30,20 +30,20 @@ The table below gives the worst figure of each locked row over the five corners 
 | bandwidth | at least 50 | 83.25 MHz | ss | hm_core extracted, other cells schematic |
 | delay | at most 15 | 7.016 ns | ss | hm_core extracted, other cells schematic |
 | power | at most 0.75 | 0.5845 mW | tt | hm_core extracted, other cells schematic |
-| model_bandwidth | at most 15 | not run | | |
+| model_bandwidth | at most 15 | 0.5402 % | ss | model, from block runs (hm_core extracted, other cells schematic) |
 | trip_point | at least -3, at most 3 | 0.7958 % | tt | hm_core extracted, other cells schematic |
 | function | at least 2, at most 2 | 2 | tt | hm_core extracted, other cells schematic |
 | peaking | at most 1.0 | 0 dB | tt | hm_core extracted, other cells schematic |
 | enable_settling | at most 1000 | 217.4 ns | ss | hm_core extracted, other cells schematic |
 | bandwidth_stretch | at least 100 | 102.2 MHz | tt | hm_core extracted, other cells schematic |
-| distortion | at most 0.5 | not run | | |
+| distortion | at most 0.5 | 0.5342 % | ff | model, from block runs (hm_core extracted, other cells schematic) |
 
-From the sign-off run (signoff run signoff/hunmira.toml) of commit dd53dcb in a clean clone by .ci/run, 2026-12-25.
+From the sign-off run (signoff run signoff/hunmira.toml) of commit 386e143 in a clean clone by .ci/run, 2026-12-25.
 <!-- end of results -->
 
-The drawn core has a configuration of its own, signoff/hm_core.toml, which ended SIGNOFF PASS in the same CI run: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match of 27 devices, and the core_bandwidth row met with 88.5 MHz at ss (108.4 MHz at tt), with hm_core extracted between schematic hm_bias and hm_iv. The cell is 33.86 by 18.17 um, and Magic extracts 75.8 fF of wiring (hm_core.wiring_fF), with no coupling from OUT to G or IN.
+The drawn core has a configuration of its own, signoff/hm_core.toml, which ended SIGNOFF PASS in the same CI run (commit 386e143): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match of 27 devices, and the core_bandwidth row met with 88.5 MHz at ss (108.4 MHz at tt), with hm_core extracted between schematic hm_bias and hm_iv. The cell is 33.86 by 18.17 um, and Magic extracts 75.8 fF of wiring (hm_core.wiring_fF), with no coupling from OUT to G or IN.
 
-The own rows of signoff/hunmira.toml were all met in that run except comparator_offset_sigma, which is listed as pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same CI run, the others from the runs named.
+The own rows of signoff/hunmira.toml were all met in that run except comparator_offset_sigma, which is listed as pending. The distortion stretch row, which gates nothing, is missed at ss, ss_cold and ff with 0.519, 0.532 and 0.534 %. make distortion gives 0.513, 0.526 and 0.532 % on the transistors at those corners, so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same CI run, the others from the runs named.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -114,7 +114,15 @@ The model in hunmira/model.py runs as the model bench and describes the channel'
 
 A nodal solve of these values, with the source's 100 kOhm and 0.5 pF added once, gives the poles, zeros and -3 dB bandwidth. The same command runs an AC analysis of the whole channel on transistors and prints both bandwidths and their difference, which the model_bandwidth row holds to 15 %. Nothing in the model is taken from that AC response. The channel's delay is predicted from the network at 50 uA, the transfer curve and the comparator table, and printed beside a run of the delay bench's own deck. Distortion comes from the sampled curve and a lag that follows the current, set by the group delay of the network at each of the eleven currents. At 1 MHz that lag, not the curve, gives most of the distortion (doc/failures.rst, note 17). make distortion gives 0.462 % at tt and 0.464 % at ff_hot on the transistors, against 0.467 % and 0.464 % from the model (scratch runs of the model bench). The noise figures are .noise estimates. The kit's res_high_po makes no thermal noise in ngspice, so the 10 kOhm stage's 4kT/R is added by hand. All errors are untrimmed.
 
-A route load written in picofarads in the bias generator is planted as the model's fault. It puts 10 pF on G, and the own row model_bandwidth_predicted, which holds the model's bandwidth to 50 MHz, must catch it. A scratch run of the model bench at tt with the fault gave 8.12 MHz from the model and 8.09 MHz from the transistors.
+A route load written in picofarads in the bias generator is planted as the model's fault. It puts 10 pF on G, and the own row model_bandwidth_predicted, which holds the model's bandwidth to 50 MHz, must catch it. The fault runs of the CI sign-off run (commit 386e143) give the figures below, in MHz and %, beside those of the same run without the fault. The model still follows the transistors with the fault in place.
+
+| Corner | Model | Transistors | bw_error_pct | Model, fault | Transistors, fault | bw_error_pct, fault |
+|---|---|---|---|---|---|---|
+| tt | 101.7 | 102.2 | 0.42 | 8.124 | 8.088 | 0.449 |
+| ss | 82.8 | 83.25 | 0.54 | 6.587 | 6.562 | 0.369 |
+| ss_cold | 108.4 | 108.9 | 0.488 | 9.591 | 9.546 | 0.477 |
+| ff | 120.1 | 120.6 | 0.373 | 9.783 | 9.732 | 0.522 |
+| ff_hot | 90 | 90.3 | 0.328 | 6.722 | 6.696 | 0.39 |
 
 ## 6. Layout
 

@@ -808,8 +808,8 @@ def build(run, cells_path):
 
 
 def parameter_table(figures, corner):
-    lines = [f"Model parameters at {corner}. Noise figures are .noise estimates; the",
-             "10 kOhm stage's thermal noise is added by hand (noise_estimate_resistor).",
+    lines = [f"Model parameters at {corner}. Noise figures are .noise estimates, with the",
+             "10 kOhm stage's thermal noise added by hand (noise_estimate_resistor).",
              "Errors are untrimmed.", "", "| Parameter | Value |", "|---|---|"]
     lines += [f"| {name} | {value:.6g} |" for name, value in figures.items()]
     return "\n".join(lines) + "\n"

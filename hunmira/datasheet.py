@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hunmira import results, spice
+from hunmira import model, results, spice
 
 TRIP_CORNER = "ss"
 WATCHED     = ("ip", "bench", "hunmira", "signoff")
@@ -354,26 +354,13 @@ def unit_of(name):
     return ""
 
 
-def triode_from(iin, triode):
-    """Lowest input current above which a device stays in triode, None where
-    it is not in triode at the top of the sweep."""
-    order = np.argsort(iin, kind="stable")
-    iin, triode = np.asarray(iin)[order], np.asarray(triode)[order]
-    if not triode[-1]:
-        return None
-    index = len(triode) - 1
-    while index > 0 and triode[index - 1]:
-        index -= 1
-    return float(iin[index])
-
-
 def triode_rows(models, corners):
     lines = []
     for corner in corners:
         transfer, figures = models[corner.name].transfer, models[corner.name].figures
         cells = [corner.name]
         for device, prefix in TRIODE.items():
-            start = triode_from(transfer["iin_ua"], transfer[f"{prefix}_triode"])
+            start = model.triode_from(transfer["iin_ua"], transfer[f"{prefix}_triode"])
             recorded = figures.get(f"{prefix}_triode_from_ua")
             if (start is None) != (recorded is None) or start is not None and abs(start - recorded) > 1e-6:
                 raise DatasheetError(f"{device} at {corner.name}: transfer.csv gives {start} uA, figures.json {recorded} uA")

@@ -413,14 +413,17 @@ def error_pct(curve, current):
     return (float(curve(current)) - current) / current * 100
 
 
-def triode_from(curve, triode):
-    """Lowest input current above which a mirror device stays in triode."""
-    if triode[-1] == 0:
+def triode_from(iin, triode):
+    """Lowest input current above which a mirror device stays in triode, or
+    None where it is out of triode at the top of the sweep."""
+    order = np.argsort(iin, kind="stable")
+    iin, triode = np.asarray(iin, float)[order], np.asarray(triode)[order]
+    if not triode[-1]:
         return None
     index = len(triode) - 1
     while index > 0 and triode[index - 1]:
         index -= 1
-    return curve.iin[index]
+    return float(iin[index])
 
 
 # ----------------------------------------------------------------------------
@@ -759,7 +762,7 @@ def build(run, cells_path):
     for current in ERROR_POINTS:
         figures[f"err_{current * 1e6:.0f}u_pct"] = error_pct(curve, current)
     for name, triode in (("mm1", curve.mm1_triode), ("mm2", curve.mm2_triode)):
-        start = triode_from(curve, triode)
+        start = triode_from(curve.iin, triode)
         figures[f"{name}_triode_points"] = int(triode.sum())
         if start is not None:
             figures[f"{name}_triode_from_ua"] = start * 1e6

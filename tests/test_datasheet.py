@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hunmira import datasheet
+from hunmira import datasheet, model
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = "hm_core extracted, other cells schematic"
@@ -201,9 +201,9 @@ def test_mismatch_sample_count(tmp_path):
 @pytest.mark.parametrize("order", [1, -1])
 def test_triode_from_either_order(order):
     iin = np.array([5.0, 5.25, 5.5, 5.75, 6.0])[::order]
-    assert datasheet.triode_from(iin, np.array([0, 1, 0, 1, 1])[::order]) == 5.75
-    assert datasheet.triode_from(iin, np.array([1, 1, 1, 1, 1])[::order]) == 5.0
-    assert datasheet.triode_from(iin, np.array([1, 1, 1, 1, 0])[::order]) is None
+    assert model.triode_from(iin, np.array([0, 1, 0, 1, 1])[::order]) == 5.75
+    assert model.triode_from(iin, np.array([1, 1, 1, 1, 1])[::order]) == 5.0
+    assert model.triode_from(iin, np.array([1, 1, 1, 1, 0])[::order]) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -188,7 +188,8 @@ def test_error_and_triode_edge():
     triode = iin >= 20e-6
     curve = model.Curve(iin, 1.02 * iin, np.ones(iin.size, bool), triode)
     assert model.error_pct(curve, 50e-6) == pytest.approx(2.0)
-    assert model.triode_from(curve, curve.mm2_triode) == pytest.approx(20e-6)
+    assert model.triode_from(curve.iin, curve.mm2_triode) == pytest.approx(20e-6)
+    assert model.triode_from(curve.iin[::-1], curve.mm2_triode[::-1]) == pytest.approx(20e-6)
     with pytest.raises(model.ModelError):
         curve(120e-6)
 

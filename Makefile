@@ -14,14 +14,13 @@ RUN    := build/signoff/hunmira
 B ?= main
 C ?= tt
 
-PACKAGES := numpy scipy matplotlib pytest gdstk
 
 .PHONY: tables size bench signoff mismatch crossings test layout model distortion datasheet
 
-# virtual environment and Python packages, once a build folder
-build/packages.stamp:
+# virtual environment and the pinned Python packages, once a build folder
+build/packages.stamp: requirements.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check $(PACKAGES)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@touch $@
 
 tables: build/packages.stamp

@@ -13,9 +13,10 @@ CORE   := signoff/hm_core.toml
 RUN    := build/signoff/hunmira
 B ?= main
 C ?= tt
+JOBS ?= 2
 
 
-.PHONY: tables size bench signoff mismatch crossings test layout model distortion datasheet
+.PHONY: tables size bench signoff mismatch trip crossings test layout model distortion datasheet
 
 # virtual environment and the pinned Python packages, once a build folder
 build/packages.stamp: requirements.txt
@@ -39,7 +40,11 @@ signoff: layout
 
 # 200 mismatch samples of the transmission error at tt, outside CI
 mismatch: build/packages.stamp layout
-	signoff sim $(CONFIG) dc --corner tt --samples 200 -j 2 --out build/mismatch
+	signoff sim $(CONFIG) dc --corner tt --samples 200 -j $(JOBS) --out build/mismatch
+
+# 200 mismatch samples of the trip point at 50 and 10 uA at tt, outside CI
+trip: build/packages.stamp layout
+	signoff sim bench/trip.toml main main_low --corner tt --samples 200 -j $(JOBS) --out build/trip
 
 # shortest bench of each block at the crossing corners, outside CI
 CROSSINGS := ff_hot_low,ss_hot_passive_low,ss_cold_passive_low,ff_cold_passive_high,ff_hot_passive_high,ss_cold_high

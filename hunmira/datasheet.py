@@ -702,9 +702,9 @@ def document(config, info, result_lines, models, mismatch, pending, plots):
     text += title("Transfer error", "-", "5.1")
     text += [
         "The transfer error (Iout - Iin)/Iin is plotted against the input current at every corner from",
-        "the model bench's static sweep. At low current the output shifter Mb2 enters weak inversion, so",
-        "its gate-source voltage no longer tracks that of Mb1 and the offset cancellation of the mirror",
-        "fails. The errors are untrimmed.",
+        "the model bench's static sweep. The transfer is a straight line whose slope follows temperature",
+        "and pivots near 50 uA, where Ib2 nulls the offset, so the slope error appears as an offset",
+        "current at the bottom of the range and as a gain error at the top. The errors are untrimmed.",
         "",
     ]
     text += figure(plots["transfer"], f"Transfer error against input current, one curve a corner ({short}).")

@@ -28,7 +28,6 @@ tables: build/packages.stamp
 
 size: tables
 	$(PYTHON) -m hunmira.size --tables build/tables --ip ip
-	$(PYTHON) ip/hm_bias_gen.py
 
 bench: build/packages.stamp layout
 	signoff sim $(CONFIG) $(B) --corner $(C)

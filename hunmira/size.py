@@ -26,6 +26,7 @@ class Rule:
     value: float       # gm/ID target, or area in um2
     current: float = 0.0
     reason: str = ""
+    copies: tuple = ()  # (cell, reason) of each other cell that takes the same width
 
 
 # ----------------------------------------------------------------------------
@@ -34,9 +35,11 @@ class Rule:
 
 RULES = [
     Rule("hm_core", "w_mirror", "nfet_01v8", 0.7, "area", 3.92,
-         reason="MM1 of 4 units holds 15.7 um2 for the mismatch row"),
+         reason="MM1 of 4 units holds 15.7 um2 for the mismatch row",
+         copies=(("hm_bias", "XMREPM is one unit of hm_core's MM1"),)),
     Rule("hm_core", "w_shifter", "nfet_01v8", 0.7, "gm_id", 18.1, 7.5e-6,
-         reason="Mb1 unit at Ib1/4, gm,b1 of 0.54 mS for the gate pole"),
+         reason="Mb1 unit at Ib1/4, gm,b1 of 0.54 mS for the gate pole",
+         copies=(("hm_bias", "XMREPB is one unit of hm_core's Mb1"),)),
     Rule("hm_core", "w_cascode", "nfet_01v8", 0.5, "gm_id", 19.7, 12.5e-6,
          reason="Mc finger at 50 uA/4, low Vov keeps Y2 up at OUT = 0.5 V"),
 ]
@@ -64,11 +67,23 @@ def width(rule, table=None):
     return max(GRID, round(raw / GRID) * GRID)
 
 
-def block(rules, widths):
+def cells(rules):
+    """Every cell that a rule writes into, its own or a copy."""
+    return sorted({rule.cell for rule in rules} | {cell for rule in rules for cell, _ in rule.copies})
+
+
+def entries(rules, cell):
+    """(name, reason) of each width in a cell's block, its own rules first."""
+    own = [(rule.name, rule.reason) for rule in rules if rule.cell == cell]
+    copied = [(rule.name, reason) for rule in rules for other, reason in rule.copies if other == cell]
+    return own + copied
+
+
+def block(entries, widths):
     lines = [BEGIN]
-    for rule in rules:
-        text = f".param {rule.name:<10} = {widths[rule.name]:<6.2f}"
-        lines.append(f"{text} $ {rule.reason}")
+    for name, reason in entries:
+        text = f".param {name:<10} = {widths[name]:<6.2f}"
+        lines.append(f"{text} $ {reason}")
     lines.append(END)
     return "\n".join(lines)
 
@@ -91,12 +106,12 @@ def main():
         if rule.kind == "gm_id":
             table = tables.read(tables.table_path(args.tables, rule.device, rule.length))
         widths[rule.name] = width(rule, table)
-    for cell in sorted({rule.cell for rule in RULES}):
+    for cell in cells(RULES):
         path = Path(args.ip) / f"{cell}.spice"
-        rules = [rule for rule in RULES if rule.cell == cell]
-        path.write_text(rewrite(path.read_text(), block(rules, widths)))
-        for rule in rules:
-            print(f"{cell} {rule.name} = {widths[rule.name]:.2f} um")
+        written = entries(RULES, cell)
+        path.write_text(rewrite(path.read_text(), block(written, widths)))
+        for name, _ in written:
+            print(f"{cell} {name} = {widths[name]:.2f} um")
 
 
 if __name__ == "__main__":

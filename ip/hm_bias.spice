@@ -1,23 +1,30 @@
 * ----------------------------------------------------------------------------
-* hm_bias.spice: bias cell, written by hm_bias_gen.py
+* hm_bias.spice: reference, core bias currents, VCAS and enable
 * ----------------------------------------------------------------------------
 
 .subckt hm_bias VDD VSS EN IREF IB1 IB2 VCAS NBIAS IN
 
+* sizes, written by make size
+.param w_mirror   = 5.60   $ XMREPM is one unit of hm_core's MM1
+.param w_shifter  = 6.95   $ XMREPB is one unit of hm_core's Mb1
+* end of sizes
+
 * ----------------------------------------------------------------------------
 * Enable
 * ----------------------------------------------------------------------------
-XMINVP      EN_B    EN      VDD     VDD  sky130_fd_pr__pfet_01v8      w=1      l=0.15  ad=0.29     as=0.29     pd=2.58     ps=2.58     $ logic only
-XMINVN      EN_B    EN      VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  ad=0.145    as=0.145    pd=1.58     ps=1.58     $ logic only
-XMOFFREF    IREF    EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=2      l=0.5   ad=0.58     as=0.58     pd=4.58     ps=4.58     $ shunts IREF at 60 mV
-XMOFFNB     NBIAS   EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ gate load only
-XMOFFVC     VCAS    EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ discharges VCAS decoupling
-XMOFFG      IB1     EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ core node G low when off
-XMOFFCP     VCP     EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ cascodes start fully on
-XMOFFPG     PGATE   EN      VDD     VDD  sky130_fd_pr__pfet_01v8      w=2      l=0.5   ad=0.58     as=0.58     pd=4.58     ps=4.58     $ unit gates high when off
-XMOFFLD     LOAD    EN      VDD     VDD  sky130_fd_pr__pfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ amplifier load gate high when off
-XMCLAMP     IN      EN_B    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1.8    l=0.5   ad=0.522    as=0.522    pd=4.18     ps=4.18     $ W: 229 mV at 100 uA (ss), 1.8 fF at most. L: 44 pA at ff_hot
-XMOFFPR     PROBE   EN      VDD     VDD  sky130_fd_pr__pfet_01v8      w=1      l=0.5   ad=0.29     as=0.29     pd=2.58     ps=2.58     $ assist idle when off
+* Switches that are off while EN is high use L=0.5 to keep their leakage
+* off the bias nets at the hot corners.
+XMINVP     EN_B   EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ logic only, minimum L
+XMINVN     EN_B   EN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ logic only, minimum L
+XMOFFREF   IREF   EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ shunts IREF at 60 mV
+XMOFFNB    NBIAS  EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ gate load only
+XMOFFVC    VCAS   EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ discharges VCAS decoupling
+XMOFFG     IB1    EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ core node G low when off
+XMOFFCP    VCP    EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ cascodes start fully on
+XMOFFPG    PGATE  EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit gates high when off
+XMOFFLD    LOAD   EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ amplifier load gate high when off
+XMCLAMP    IN     EN_B   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.8   l=0.5  ad=0.522  as=0.522  pd=4.18   ps=4.18   $ W: 229 mV at 100 uA (ss), 1.8 fF at most. L: 44 pA at ff_hot
+XMOFFPR    PROBE  EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ assist idle when off
 
 * ----------------------------------------------------------------------------
 * Input limiter
@@ -26,25 +33,25 @@ XMOFFPR     PROBE   EN      VDD     VDD  sky130_fd_pr__pfet_01v8      w=1      l
 * source current, and the source would charge IN towards 10 V in that
 * time. The diode holds IN below 1.2 V until G is up, and at the working
 * level of IN (under 0.2 V) it leaks a few nanoamperes at most.
-XMLIMIT     IN      IN      VSS     VSS  sky130_fd_pr__nfet_01v8      w=2      l=0.5   ad=0.58     as=0.58     pd=4.58     ps=4.58     $ 1.13 V at 100 uA (ss), 3 nA at 100 uA (ff_hot)
+XMLIMIT    IN     IN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 1.13 V at 100 uA (ss), 3 nA at 100 uA (ff_hot)
 
 * ----------------------------------------------------------------------------
 * Reference
 * ----------------------------------------------------------------------------
-XMREF       IREF    NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8      w=2      l=1     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ comparator mirror unit, keep
-XRNB        IREF    NBIAS   VSS  sky130_fd_pr__res_high_po  w=0.35   l=5     $ no DC current, isolates NBIAS load
-XMCOPY      COPY    NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8      w=2      l=1     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ exact copy of MREF, vds held at NBIAS
+XMREF      IREF   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ same unit as the comparator's NBIAS mirrors
+XRNB       IREF   NBIAS  VSS         sky130_fd_pr__res_high_po   w=0.35  l=5                                              $ 5.9 kOhm, isolates the NBIAS load, carries no DC
+XMCOPY     COPY   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ exact copy of MREF, vds held at NBIAS
 
 * The amplifier holds the copy drain at NBIAS so that the copy has the
 * same vds as MREF. A plain diode-connected PMOS has no room for this
 * at ss_cold, 1.62 V.
-XMTAIL      TAIL    NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8      w=2      l=1.2   ad=0.58     as=0.58     pd=4.58     ps=4.58     $ about 7 uA
-XMIN1       LOAD    COPY    TAIL    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ lvt keeps tail vds at 1.62 V
-XMIN2       PGATE   NBIAS   TAIL    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ matched to MIN1
-XMLD1       LOAD    LOAD    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=2      l=1     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ lvt keeps MIN1 saturated
-XMLD2       PGATE   LOAD    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=2      l=1     ad=0.58     as=0.58     pd=4.58     ps=4.58     $ matched to MLD1
-XCC         PGATE   CZ           sky130_fd_pr__cap_mim_m3_1 w=18     l=18    $ Miller, splits PGATE and COPY poles
-XRZ         CZ      COPY    VSS  sky130_fd_pr__res_high_po  w=0.35   l=40    $ Miller zero into the left half plane
+XMTAIL     TAIL   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1.2  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ about 7 uA
+XMIN1      LOAD   COPY   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lvt keeps tail vds at 1.62 V
+XMIN2      PGATE  NBIAS  TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched to MIN1
+XMLD1      LOAD   LOAD   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt keeps MIN1 saturated
+XMLD2      PGATE  LOAD   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ matched to MLD1
+XCC        PGATE  CZ                 sky130_fd_pr__cap_mim_m3_1  w=18    l=18                                             $ Miller, splits PGATE and COPY poles
+XRZ        CZ     COPY   VSS         sky130_fd_pr__res_high_po   w=0.35  l=40                                             $ Miller zero into the left half plane
 
 * ----------------------------------------------------------------------------
 * Start-up assist
@@ -53,12 +60,12 @@ XRZ         CZ      COPY    VSS  sky130_fd_pr__res_high_po  w=0.35   l=40    $ M
 * reach half their current, PROBE stays low and MAS pulls PGATE down
 * at about 20 uA. Without it the amplifier slews the unit gates at its
 * 7 uA tail current only.
-XMPPR       PROBE   PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ unit, in triode when settled
-XMNPR       PROBE   NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8      w=1      l=4     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ about 1.25 uA, trips at half a unit
-XMAIP       ASSIST  PROBE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=1      l=0.15  ad=0.29     as=0.29     pd=2.58     ps=2.58     $ logic only
-XMAIN       ASSIST  PROBE   VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  ad=0.145    as=0.145    pd=1.58     ps=1.58     $ logic only
-XMAS        PGATE   ASSIST  ASRC    VSS  sky130_fd_pr__nfet_01v8      w=2      l=0.5   ad=0.58     as=0.58     pd=4.58     ps=4.58     $ switch, current set below
-XMASL       ASRC    NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8      w=4      l=1     ad=1.16     as=1.16     pd=8.58     ps=8.58     $ limits the pull-down, bounds overshoot
+XMPPR      PROBE  PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ one PMOS unit, in triode when settled
+XMNPR      PROBE  NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ about 1.25 uA, trips at half a unit
+XMAIP      ASSIST PROBE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ logic only, minimum L
+XMAIN      ASSIST PROBE  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ logic only, minimum L
+XMAS       PGATE  ASSIST ASRC   VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ switch, current set by MASL
+XMASL      ASRC   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ about 20 uA, bounds the overshoot
 
 * ----------------------------------------------------------------------------
 * Cascode bias
@@ -66,176 +73,177 @@ XMASL       ASRC    NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8      w=4      l
 * The narrow diode puts VCP low enough that each unit keeps at least
 * 180 mV above vdsat, and high enough that the cascodes hold their
 * drains up to about VDD - 0.4 V (core node G reaches 0.84 V).
-XMSWCB      SCB     EN_B    VDD     VDD  sky130_fd_pr__pfet_01v8      w=2      l=0.15  ad=0.58     as=0.58     pd=4.58     ps=4.58     $ no current when off
-XMPCB       VCP     VCP     SCB     VDD  sky130_fd_pr__pfet_01v8      w=1      l=4     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ low W/L sets the unit vds margin
-XMNCB       VCP     NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8      w=1      l=2     ad=0.29     as=0.29     pd=2.58     ps=2.58     $ about 2.5 uA
+XMSWCB     SCB    EN_B   VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ switch, small drop at 2.5 uA
+XMPCB      VCP    VCP    SCB    VDD  sky130_fd_pr__pfet_01v8     w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ low W/L sets the unit vds margin
+XMNCB      VCP    NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ about 2.5 uA
 
 * ----------------------------------------------------------------------------
 * PMOS units, 2.5 uA each
 * ----------------------------------------------------------------------------
+* Every unit is a separate instance, so that each draws its own mismatch.
 
-* reference, 10 uA
-XMPREF1     SREF    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ 9 um2, sets Ib2 mismatch
-XMCREF1     COPY    VCP     SREF    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ low Vov, held by VCP
-XMPREF2     SREF    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCREF2     COPY    VCP     SREF    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPREF3     SREF    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCREF3     COPY    VCP     SREF    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPREF4     SREF    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCREF4     COPY    VCP     SREF    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
+* reference into COPY
+XMPREF1    SREF   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 2.5 uA unit, 9 um2 for matching
+XMCREF1    COPY   VCP    SREF   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ low Vov, held by VCP
+XMPREF2    SREF   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCREF2    COPY   VCP    SREF   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPREF3    SREF   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCREF3    COPY   VCP    SREF   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPREF4    SREF   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCREF4    COPY   VCP    SREF   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
-* Ib1, 30 uA
-XMPIB1_1    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ unit
-XMCIB1_1    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ low Vov, held by VCP
-XMPIB1_2    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_2    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_3    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_3    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_4    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_4    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_5    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_5    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_6    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_6    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_7    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_7    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_8    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_8    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_9    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_9    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_10   SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_10   IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_11   SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_11   IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_12   SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_12   IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
+* Ib1 into core node G
+XMPIB1_1   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same unit as the reference
+XMCIB1_1   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMPIB1_2   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_2   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_3   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_3   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_4   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_4   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_5   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_5   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_6   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_6   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_7   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_7   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_8   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_8   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_9   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_9   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_10  SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_10  IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_11  SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_11  IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_12  SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_12  IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
-* Ib2, 92.5 uA
-XMPIB2_1    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ unit
-XMCIB2_1    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ low Vov, held by VCP
-XMPIB2_2    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_2    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_3    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_3    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_4    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_4    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_5    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_5    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_6    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_6    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_7    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_7    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_8    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_8    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_9    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_9    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_10   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_10   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_11   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_11   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_12   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_12   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_13   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_13   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_14   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_14   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_15   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_15   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_16   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_16   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_17   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_17   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_18   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_18   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_19   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_19   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_20   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_20   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_21   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_21   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_22   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_22   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_23   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_23   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_24   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_24   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_25   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_25   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_26   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_26   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_27   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_27   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_28   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_28   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_29   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_29   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_30   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_30   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_31   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_31   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_32   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_32   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_33   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_33   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_34   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_34   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_35   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_35   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_36   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_36   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_37   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_37   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
+* Ib2 into core node X2
+XMPIB2_1   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same unit as the reference
+XMCIB2_1   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMPIB2_2   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_2   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_3   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_3   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_4   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_4   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_5   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_5   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_6   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_6   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_7   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_7   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_8   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_8   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_9   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_9   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_10  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_10  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_11  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_11  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_12  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_12  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_13  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_13  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_14  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_14  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_15  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_15  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_16  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_16  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_17  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_17  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_18  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_18  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_19  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_19  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_20  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_20  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_21  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_21  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_22  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_22  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_23  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_23  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_24  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_24  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_25  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_25  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_26  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_26  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_27  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_27  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_28  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_28  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_29  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_29  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_30  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_30  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_31  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_31  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_32  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_32  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_33  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_33  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_34  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_34  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_35  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_35  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_36  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_36  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_37  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_37  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * ----------------------------------------------------------------------------
 * VCAS replica, one quarter of the core input branch
 * ----------------------------------------------------------------------------
 * Same unit devices as the core at the same current densities, so REPG
 * follows core node G at 50 uA input over corners.
-XMPRG1      SRG     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ Ib1/4
-XMCRG1      VCAS    VCP     SRG     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ low Vov, held by VCP
-XMPRG2      SRG     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCRG2      VCAS    VCP     SRG     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPRG3      SRG     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCRG3      VCAS    VCP     SRG     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPRI1      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ Iin/4 at 50 uA
-XMCRI1      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ low Vov, held by VCP
-XMPRI2      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCRI2      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPRI3      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCRI3      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPRI4      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCRI4      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPRI5      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCRI5      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMREPM      REPIN   REPG    VSS     VSS  sky130_fd_pr__nfet_01v8      w=5.6    l=0.7   ad=1.624    as=1.624    pd=11.78    ps=11.78    $ one MM unit, MM1/4
-XMREPB      REPG    REPG    REPIN   VSS  sky130_fd_pr__nfet_01v8      w=6.95   l=0.7   ad=2.015    as=2.015    pd=14.48    ps=14.48    $ one Mb1 unit, Mb1/4
-XROFS       VCAS    REPG    VSS  sky130_fd_pr__res_high_po  w=0.35   l=30    $ offset, about 230 mV at 7.5 uA, +/-10 % with res corner
-XCDEC       VCAS    VSS          sky130_fd_pr__cap_mim_m3_1 w=16     l=16    $ holds VCAS against Mc gate coupling
+XMPRG1     SRG    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ Ib1/4, one Mb1 unit's current
+XMCRG1     VCAS   VCP    SRG    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMPRG2     SRG    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRG2     VCAS   VCP    SRG    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPRG3     SRG    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRG3     VCAS   VCP    SRG    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPRI1     SRI    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ Iin/4 at 50 uA
+XMCRI1     REPIN  VCP    SRI    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMPRI2     SRI    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRI2     REPIN  VCP    SRI    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPRI3     SRI    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRI3     REPIN  VCP    SRI    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPRI4     SRI    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRI4     REPIN  VCP    SRI    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPRI5     SRI    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRI5     REPIN  VCP    SRI    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMREPM     REPIN  REPG   VSS    VSS  sky130_fd_pr__nfet_01v8     w={w_mirror}  l=0.7 ad={0.29*w_mirror}  as={0.29*w_mirror}  pd={2*w_mirror+0.58}  ps={2*w_mirror+0.58}  $ one MM1 unit at (Iin + Ib1)/4
+XMREPB     REPG   REPG   REPIN  VSS  sky130_fd_pr__nfet_01v8     w={w_shifter} l=0.7 ad={0.29*w_shifter} as={0.29*w_shifter} pd={2*w_shifter+0.58} ps={2*w_shifter+0.58} $ one Mb1 unit at Ib1/4
+XROFS      VCAS   REPG   VSS         sky130_fd_pr__res_high_po   w=0.35  l=30                                             $ offset, about 230 mV at 7.5 uA, +/-10 % with res corner
+XCDEC      VCAS   VSS                sky130_fd_pr__cap_mim_m3_1  w=16    l=16                                             $ holds VCAS against Mc gate coupling
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-CWEN_B      EN_B    VSS  10f
-CWPGATE     PGATE   VSS  20f
-CWLOAD      LOAD    VSS  3f
-CWTAIL      TAIL    VSS  3f
-CWCOPY      COPY    VSS  5f
-CWVCP       VCP     VSS  15f
-CWSCB       SCB     VSS  2f
-CWSREF      SREF    VSS  5f
-CWSIB1      SIB1    VSS  8f
-CWSIB2      SIB2    VSS  12f
-CWSRG       SRG     VSS  3f
-CWSRI       SRI     VSS  3f
-CWREPIN     REPIN   VSS  3f
-CWREPG      REPG    VSS  3f
-CWPROBE     PROBE   VSS  2f
-CWASSIST    ASSIST  VSS  2f
-CWASRC      ASRC    VSS  2f
+CWEN_B     EN_B   VSS  10f
+CWPGATE    PGATE  VSS  20f
+CWLOAD     LOAD   VSS  3f
+CWTAIL     TAIL   VSS  3f
+CWCOPY     COPY   VSS  5f
+CWVCP      VCP    VSS  15f
+CWSCB      SCB    VSS  2f
+CWSREF     SREF   VSS  5f
+CWSIB1     SIB1   VSS  8f
+CWSIB2     SIB2   VSS  12f
+CWSRG      SRG    VSS  3f
+CWSRI      SRI    VSS  3f
+CWREPIN    REPIN  VSS  3f
+CWREPG     REPG   VSS  3f
+CWPROBE    PROBE  VSS  2f
+CWASSIST   ASSIST VSS  2f
+CWASRC     ASRC   VSS  2f
 
 * routes to hm_core (G, X2 and the IN pin with the clamp)
-CWIB1       IB1     VSS  10f
-CWIB2       IB2     VSS  5f
-CWIN        IN      VSS  10f
+CWIB1      IB1    VSS  10f
+CWIB2      IB2    VSS  5f
+CWIN       IN     VSS  10f
 
 .ends hm_bias

@@ -48,3 +48,20 @@ def test_rewrite_needs_exactly_one_block():
         size.rewrite("no block here\n", block)
     with pytest.raises(ValueError):
         size.rewrite(text + text, block)
+
+
+def test_copied_width_reaches_both_cells():
+    rules = [size.Rule("core", "w_unit", "nfet_01v8", 0.7, "area", 3.92, reason="own",
+                       copies=(("bias", "replica unit"),)),
+             size.Rule("core", "w_other", "nfet_01v8", 0.5, "area", 1.0, reason="other")]
+    widths = {"w_unit": 5.6, "w_other": 2.0}
+    assert size.cells(rules) == ["bias", "core"]
+    assert size.entries(rules, "core") == [("w_unit", "own"), ("w_other", "other")]
+    assert size.entries(rules, "bias") == [("w_unit", "replica unit")]
+    bias = size.block(size.entries(rules, "bias"), widths)
+    assert bias.splitlines() == [size.BEGIN, ".param w_unit     = 5.60   $ replica unit", size.END]
+
+
+def test_core_unit_widths_reach_the_bias_replica():
+    written = {name for name, _ in size.entries(size.RULES, "hm_bias")}
+    assert written == {"w_mirror", "w_shifter"}

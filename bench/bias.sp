@@ -28,12 +28,14 @@ VGF     GF      0       0.9
 RGF     GF      G       {rforce}
 
 * ----------------------------------------------------------------------------
-* Bias and core
+* Bias, core and routes
 * ----------------------------------------------------------------------------
 XBIAS   VDD 0 EN IREF IB1 IB2 VCAS NBIAS IN hm_bias
 VPIB1   IB1     G       0
 VPIB2   IB2     X2      0
 XCORE   IN OUT G X2 VCAS 0                  hm_core
+* no resistor here, so the SNS route sits on the held OUT
+XROUTES IN G X2 OUT 0                       hm_routes
 
 .control
 * transmission at the resistor's operating point

@@ -20,11 +20,13 @@ CIN     IN      0       0.5p
 VOUT    OUTSRC  0       {vdd-0.5}
 VPOUT   OUTSRC  OUT     0
 
-* bias and core
+* bias, core and routes
 XBIAS   VDD 0 EN IREF IB1 IB2 VCAS NBIAS IN hm_bias
 VPIB1   IB1     G       0
 VPIB2   IB2     X2      0
 XCORE   IN OUT G X2 VCAS 0                  hm_core
+* no resistor here, so the SNS route sits on the held OUT
+XROUTES IN G X2 OUT 0                       hm_routes
 
 .control
 tran 0.1n 1u

@@ -5,6 +5,7 @@ core_bw: bandwidth of the extracted hm_core alone at 50 uA
 
 .include ip/hm_bias.spice
 .include ip/hm_iv.spice
+.include ip/hm_routes.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and sources
@@ -17,12 +18,13 @@ RS      IN      0       100k
 CS      IN      0       0.5p
 
 * ----------------------------------------------------------------------------
-* Bias, core and resistor
+* Bias, core, resistor and routes
 * ----------------------------------------------------------------------------
 XBIAS   VDD 0 EN IREF G X2 VCAS NBIAS IN    hm_bias
 XCORE   IN OUT G X2 VCAS 0                  hm_core
 VPR     SNS     OUT     0
 XIV     VDD SNS                             hm_iv
+XROUTES IN G X2 SNS 0                       hm_routes
 
 .control
 op

@@ -15,8 +15,10 @@ CIN     IN      0       0.5p
 VOUT    OUTSRC  0       {vout}
 VPOUT   OUTSRC  OUT     0
 
-* bias and core
+* bias, core and routes
 XBIAS   VDD 0 EN IREF G X2 VCAS NBIAS IN    hm_bias
 XCORE   IN OUT G X2 VCAS 0                  hm_core
+* no resistor here, so the SNS route sits on the held OUT
+XROUTES IN G X2 OUT 0                       hm_routes
 
 .end

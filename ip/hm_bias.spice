@@ -241,9 +241,4 @@ CWPROBE    PROBE  VSS  2f
 CWASSIST   ASSIST VSS  2f
 CWASRC     ASRC   VSS  2f
 
-* routes to hm_core (G, X2 and the IN pin with the clamp)
-CWIB1      IB1    VSS  10f
-CWIB2      IB2    VSS  5f
-CWIN       IN     VSS  10f
-
 .ends hm_bias

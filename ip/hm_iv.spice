@@ -18,7 +18,4 @@ CWN2 n2  VDD 2f
 CWN3 n3  VDD 2f
 CWSN SNS VDD 5f
 
-* route from hm_core's OUT, taken to VDD because the cell has no VSS pin
-CWOUT SNS VDD 5f
-
 .ends hm_iv

@@ -300,7 +300,7 @@ def kit_header(folder):
 def held_run(folder, core_file):
     folder.mkdir()
     text = "\n".join((core_file.read_text(), *(
-        (ROOT / "ip" / f"{cell}.spice").read_text() for cell in ("hm_bias", "hm_iv", "hm_comp"))))
+        (ROOT / "ip" / f"{cell}.spice").read_text() for cell in ("hm_bias", "hm_iv", "hm_comp", "hm_routes"))))
     cells = folder / "cells.spice"
     cells.write_text(text)
     run = model.Run(str(kit_header(folder)), str(cells), folder, ROOT, 1.8)

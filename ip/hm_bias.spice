@@ -39,7 +39,9 @@ XMLIMIT    IN     IN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.5  
 * Reference
 * ----------------------------------------------------------------------------
 XMREF      IREF   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ same unit as the comparator's NBIAS mirrors
-XRNB       IREF   NBIAS  VSS         sky130_fd_pr__res_high_po   w=0.35  l=5                                              $ 5.9 kOhm, isolates the NBIAS load, carries no DC
+* Resistors take the kit's width-specific model names, which Magic
+* extracts and netgen keeps apart from the generic res_high_po.
+XRNB       IREF   NBIAS  VSS         sky130_fd_pr__res_high_po_0p35 l=5                                                   $ 5.9 kOhm, isolates the NBIAS load, carries no DC
 XMCOPY     COPY   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ exact copy of MREF, vds held at NBIAS
 
 * The amplifier holds the copy drain at NBIAS so that the copy has the
@@ -51,7 +53,7 @@ XMIN2      PGATE  NBIAS  TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=1    
 XMLD1      LOAD   LOAD   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt keeps MIN1 saturated
 XMLD2      PGATE  LOAD   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ matched to MLD1
 XCC        PGATE  CZ                 sky130_fd_pr__cap_mim_m3_1  w=18    l=18                                             $ Miller, splits PGATE and COPY poles
-XRZ        CZ     COPY   VSS         sky130_fd_pr__res_high_po   w=0.35  l=40                                             $ Miller zero into the left half plane
+XRZ        CZ     COPY   VSS         sky130_fd_pr__res_high_po_0p35 l=40                                                  $ Miller zero into the left half plane
 
 * ----------------------------------------------------------------------------
 * Start-up assist
@@ -217,7 +219,7 @@ XMPRI5     SRI    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  
 XMCRI5     REPIN  VCP    SRI    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XMREPM     REPIN  REPG   VSS    VSS  sky130_fd_pr__nfet_01v8     w={w_mirror}  l=0.7 ad={0.29*w_mirror}  as={0.29*w_mirror}  pd={2*w_mirror+0.58}  ps={2*w_mirror+0.58}  $ one MM1 unit at (Iin + Ib1)/4
 XMREPB     REPG   REPG   REPIN  VSS  sky130_fd_pr__nfet_01v8     w={w_shifter} l=0.7 ad={0.29*w_shifter} as={0.29*w_shifter} pd={2*w_shifter+0.58} ps={2*w_shifter+0.58} $ one Mb1 unit at Ib1/4
-XROFS      VCAS   REPG   VSS         sky130_fd_pr__res_high_po   w=0.35  l=30                                             $ offset, about 230 mV at 7.5 uA, +/-10 % with res corner
+XROFS      VCAS   REPG   VSS         sky130_fd_pr__res_high_po_0p35 l=30                                                  $ offset, about 230 mV at 7.5 uA, +/-10 % with res corner
 XCDEC      VCAS   VSS                sky130_fd_pr__cap_mim_m3_1  w=16    l=16                                             $ holds VCAS against Mc gate coupling
 
 * ----------------------------------------------------------------------------

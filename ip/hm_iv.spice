@@ -4,13 +4,13 @@
 
 .subckt hm_iv VDD SNS
 
-* four 2.5 kOhm segments, 1.41 um wide for matching
+* four 2.5 kOhm segments, 1.41 um wide (the kit's _1p41 model) for matching
 * Note that the body terminal sits on VDD, because the resistor is drawn
 * over an n-well tied to the supply to keep substrate noise off SNS.
-XR1 VDD n1  VDD sky130_fd_pr__res_high_po w=1.41 l=9.65
-XR2 n1  n2  VDD sky130_fd_pr__res_high_po w=1.41 l=9.65
-XR3 n2  n3  VDD sky130_fd_pr__res_high_po w=1.41 l=9.65
-XR4 n3  SNS VDD sky130_fd_pr__res_high_po w=1.41 l=9.65
+XR1 VDD n1  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
+XR2 n1  n2  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
+XR3 n2  n3  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
+XR4 n3  SNS VDD sky130_fd_pr__res_high_po_1p41 l=9.65
 
 * estimated wire loads
 CWN1 n1  VDD 2f

@@ -315,3 +315,44 @@ times the overdrive the channel can give. The upward steps now stop at
 VDD. The high-threshold delay rose from 4.92 to 5.45 ns at ss and reads
 5.21 ns at ss_cold and 5.09 ns at ff_hot (scratch runs of the comp bench),
 within the 6 ns row.
+
+19. Width-specific resistor models
+----------------------------------
+
+The kit's Magic extracts res_high_po of width 0.35 um as
+sky130_fd_pr__res_high_po_0p35 and of width 1.41 um as _1p41, and netgen
+keeps these names apart from the generic one. The schematics now use them
+(RNB, RZ and ROFS in hm_bias, the four segments of hm_iv), so that LVS can
+match the drawn resistors.
+
+The kit's two model libraries treat these names differently. Under
+libs.tech/combined, which every signoff run uses, each is the generic model
+with its width fixed. A scratch check at tt read 30.81 kOhm for l=30 and
+2.500 kOhm for l=9.65 under both names, and a plain ngspice run with
+0.1 V across each resistor read the same. Under
+libs.tech/ngspice/sky130.lib.spice they are separate models, and the
+scratch check read 33.76 kOhm under _0p35 against 30.11 kOhm generic for
+l=30, and 2.476 against 2.447 kOhm for l=9.65. The plain ngspice run read
+34.00 and 2.487 kOhm for the width-specific names there, with the body at
+the resistor's low end.
+
+The swap moved no figure. signoff sim of the margins and bias benches at
+the five corners printed the same value on every line before and after it,
+and the rows read as follows.
+
+=========== ================== ================= ============
+Corner      cascode_margin_mb2 cascode_margin_mc bias_ratio
+=========== ================== ================= ============
+tt          116.22 mV          135.67 mV         -0.047 %
+ss          124.44 mV          56.88 mV          -0.030 %
+ss_cold     143.82 mV          152.43 mV         +0.010 %
+ff          104.38 mV          196.01 mV         -0.062 %
+ff_hot      82.60 mV           105.12 mV         -0.075 %
+=========== ================== ================= ============
+
+The VCAS offset across ROFS, read from the operating point of the bias
+bench's deck rerun in plain ngspice from both run folders, stays at
+230.9 mV at tt and 269.6 mV at ss, so ROFS keeps l=30. signoff sim
+of the model bench at tt gave the same parameters before and after the
+swap (r_sns_kohm of 10.0014). ROFS would read about 12 % higher only under
+the separate models of the other library, which no signoff run uses.

@@ -214,8 +214,8 @@ scratch run is named.
      - Removing the core's wire loads would drop the routes between the
        blocks, so the signed-off bandwidth would read high.
      - Degrades bandwidth margin
-     - hm_bias carries 10 fF on IB1, 5 fF on IB2 and 10 fF on IN, and
-       hm_iv 5 fF on the OUT side. The core's own wiring comes from
+     - The cell hm_routes carries 10 fF on G, 5 fF on X2, 10 fF on IN
+       and 5 fF on SNS (case 27). The core's own wiring comes from
        Magic (hm_core.wiring_fF of 75.8 fF, 30.4 fF on G and 19.0 fF
        on IN).
      - bw bench on the extracted core, 83.3 MHz (ss) to 120.6 MHz

@@ -138,7 +138,7 @@ The files are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a cell: hm_core, hm_bias (typed out by hm_bias_gen.py), hm_iv, hm_comp and the top level hm_channel |
+| ip/ | one hand-written SPICE subcircuit a cell: hm_core, hm_bias, hm_iv, hm_comp, the estimated routes between them (hm_routes) and the top level hm_channel |
 | bench/ | plain ngspice testbenches, their common fixture and the crossing-corner configuration |
 | hunmira/ | Python for the tables, the sizes, the margins bench, the netlist reader, the results table, the model, the transistor distortion and the datasheet |
 | layout/ | the gdstk script of hm_core and the script of its picture |

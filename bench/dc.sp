@@ -1,4 +1,4 @@
-* dc: transmission error at 5, 50 and 100 uA
+* dc: transmission error at 5, 10, 50 and 100 uA
 .include bench/fixture.spice
 
 .param iin=50u
@@ -16,6 +16,12 @@ reset
 op
 let err = (i(VPR) - 5u)/5u*100
 echo "err_5u_pct = $&err"
+
+alterparam iin=10u
+reset
+op
+let err = (i(VPR) - 10u)/10u*100
+echo "err_10u_pct = $&err"
 
 alterparam iin=100u
 reset

@@ -228,13 +228,14 @@ class Drawing:
                   x1 + NPC_LICON, y + CONT / 2 + NPC_LICON)
 
 
-def unit_geometry(length):
+def unit_geometry(l_mirror, l_shifter):
     # The gates of the two rows meet at the G strap half a pitch apart, so
     # poly spacing between them sets the pitch before diffusion spacing does.
     sd = ceil_to(DIFF_LICON + CONT + LICON_GATE, 0.01)
-    width = 2 * sd + length
-    pitch = ceil_to(max(width + DIFF_SPACE, 2 * (length + POLY_SPACE)), 0.1)
-    return sd, width, pitch
+    widths = {"mirror": 2 * sd + l_mirror, "shifter": 2 * sd + l_shifter}
+    longest = max(l_mirror, l_shifter)
+    pitch = ceil_to(max(max(widths.values()) + DIFF_SPACE, 2 * (longest + POLY_SPACE)), 0.1)
+    return sd, widths, pitch
 
 
 def draw(devices, sizes):
@@ -242,18 +243,15 @@ def draw(devices, sizes):
     cell = library.new_cell("hm_core")
     d = Drawing(cell)
 
-    w_mirror, l_row = sizes["MM1"]
-    w_shifter = sizes["Mb1"][0]
+    w_mirror, l_mirror = sizes["MM1"]
+    w_shifter, l_shifter = sizes["Mb1"]
     w_cascode, l_cascode = sizes["Mc"]
-    for device in ("MM2", "Mb1", "Mb2"):
-        if sizes[device][1] != l_row:
-            sys.exit("hm_core.py: the two rows need one gate length")
-    if sizes["MM2"][0] != w_mirror or sizes["Mb2"][0] != w_shifter:
-        sys.exit("hm_core.py: units of one row need one width")
+    if sizes["MM2"] != sizes["MM1"] or sizes["Mb2"] != sizes["Mb1"]:
+        sys.exit("hm_core.py: units of one row need one width and one length")
 
-    sd, unit_w, pitch = unit_geometry(l_row)
-    left_col, right_col = sd / 2, unit_w - sd / 2
-    gate_mid = sd + l_row / 2
+    sd, unit_widths, pitch = unit_geometry(l_mirror, l_shifter)
+    length = {"mirror": l_mirror, "shifter": l_shifter}
+    gate_mid = {row: sd + length[row] / 2 for row in length}
 
     mirror = assign(MIRROR_ROW, devices)
     shifter = assign(SHIFTER_ROW, devices)
@@ -268,11 +266,13 @@ def draw(devices, sizes):
     y_y2 = snap(y_s1 + EXIT)
     bus_y = {"X2": y_x2, "IN": y_in, "G": y_g, "Y2": y_y2}
 
-    # horizontal plan, shifter row half a pitch left of the mirror row
+    # horizontal plan, shifter row centred on the mirror row within half a
+    # pitch, its gates half a pitch from the mirror gates
     x_mirror = [index * pitch for index in range(len(mirror))]
-    x_shifter = [index * pitch - pitch / 2 for index in range(len(shifter))]
+    shift = round((len(mirror) - len(shifter)) / 2) * pitch - pitch / 2
+    x_shifter = [index * pitch + shift for index in range(len(shifter))]
     rows_left = min(x_mirror[0], x_shifter[0])
-    rows_right = max(x_mirror[-1], x_shifter[-1]) + unit_w
+    rows_right = max(x_mirror[-1] + unit_widths["mirror"], x_shifter[-1] + unit_widths["shifter"])
 
     # cascode beside the rows, beyond a VSS column of the ring
     column_x0 = snap(rows_right + RING_GAP)
@@ -306,9 +306,11 @@ def draw(devices, sizes):
     for row, slots, xs, y0, width in (("mirror", mirror, x_mirror, 0.0, w_mirror),
                                       ("shifter", shifter, x_shifter, y_s0, w_shifter)):
         y1 = y0 + width
+        unit_w, l_row = unit_widths[row], length[row]
+        left_col, right_col = sd / 2, unit_w - sd / 2
         for (device, _), x0 in zip(slots, xs):
             d.rect("diff", x0, y0, x0 + unit_w, y1)
-            gate_x = x0 + gate_mid
+            gate_x = x0 + gate_mid[row]
             # mirror units have the source on the left, shifter units the drain
             if device is None:
                 nets = ("VSS", "VSS", "VSS")
@@ -351,12 +353,13 @@ def draw(devices, sizes):
 
     # G strap
     g_left, g_right = None, None
-    for slots, xs in ((mirror, x_mirror), (shifter, x_shifter)):
+    for row, slots, xs in (("mirror", mirror, x_mirror), ("shifter", shifter, x_shifter)):
         for (device, _), x0 in zip(slots, xs):
             if device is None:
                 continue
-            half = d.poly_contacts(x0 + gate_mid, y_g, l_row)
-            left, right = x0 + gate_mid - half, x0 + gate_mid + half
+            gate_x = x0 + gate_mid[row]
+            half = d.poly_contacts(gate_x, y_g, length[row])
+            left, right = gate_x - half, gate_x + half
             g_left = left if g_left is None else min(g_left, left)
             g_right = right if g_right is None else max(g_right, right)
     d.npc(g_left, g_right, y_g)
@@ -366,7 +369,7 @@ def draw(devices, sizes):
     for net in ("X2", "IN", "G"):
         d.rect("met2", outer[0], bus_y[net] - BUS / 2, rows_right, bus_y[net] + BUS / 2)
     mc_y2 = [(lo + hi) / 2 for index, (lo, hi) in enumerate(regions) if index % 2 == 0]
-    y2_left = min(x0 + left_col for (device, _), x0 in zip(shifter, x_shifter) if device == "Mb2")
+    y2_left = min(x0 + sd / 2 for (device, _), x0 in zip(shifter, x_shifter) if device == "Mb2")
     d.rect("met2", y2_left - VIA / 2 - VIA_END, y_y2 - BUS / 2, mc_y2[-1] + VIA / 2 + VIA_END,
            y_y2 + BUS / 2)
 

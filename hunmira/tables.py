@@ -12,7 +12,7 @@ from hunmira import spice
 
 # devices and the lengths the cells use
 LENGTHS = {
-    "nfet_01v8": [0.5, 0.7, 1.0],
+    "nfet_01v8": [0.4, 0.5, 0.7, 1.0],
     "pfet_01v8": [0.5, 1.5],
 }
 WIDTH = 10.0

@@ -41,8 +41,8 @@ op
 if length(i(vpout)) > 0
   let ib1_ua = i(vpib1)*1e6
   let ib2_ua = i(vpib2)*1e6
-  let ib2_ratio_err_pct = (i(vpib2)/10e-6/9.25 - 1)*100
-  let ib1_ratio_err_pct = (i(vpib1)/10e-6/3 - 1)*100
+  let ib2_ratio_err_pct = (i(vpib2)/10e-6/4 - 1)*100
+  let ib1_ratio_err_pct = (i(vpib1)/10e-6/2.25 - 1)*100
   let vcas_v = v(vcas)
   let err_50u_pct = (i(vpout)/50e-6 - 1)*100
   let ibias_other_ua = (-i(vdd) - 60e-6 - i(vpib1) - i(vpib2))*1e6

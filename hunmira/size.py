@@ -33,10 +33,10 @@ class Rule:
 # ----------------------------------------------------------------------------
 
 RULES = [
-    Rule("hm_core", "w_mirror", "nfet_01v8", 0.7, "area", 3.92,
-         reason="MM1 of 4 units holds 15.7 um2 for the mismatch row"),
-    Rule("hm_core", "w_shifter", "nfet_01v8", 0.7, "gm_id", 18.1, 7.5e-6,
-         reason="Mb1 unit at Ib1/4, gm,b1 of 0.54 mS for the gate pole"),
+    Rule("hm_core", "w_mirror", "nfet_01v8", 0.7, "area", 2.61,
+         reason="MM1 of 6 units holds 15.7 um2 for the mismatch row"),
+    Rule("hm_core", "w_shifter", "nfet_01v8", 0.4, "gm_id", 21.6, 5.625e-6,
+         reason="Mb1 unit at Ib1/4, low density keeps the slope flat over temperature"),
     Rule("hm_core", "w_cascode", "nfet_01v8", 0.5, "gm_id", 19.7, 12.5e-6,
          reason="Mc finger at 50 uA/4, low Vov keeps Y2 up at OUT = 0.5 V"),
 ]

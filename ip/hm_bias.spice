@@ -84,7 +84,7 @@ XMCREF3     COPY    VCP     SREF    VDD  sky130_fd_pr__pfet_01v8      w=6      l
 XMPREF4     SREF    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMCREF4     COPY    VCP     SREF    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 
-* Ib1, 30 uA
+* Ib1, 22.5 uA
 XMPIB1_1    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ unit
 XMCIB1_1    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ low Vov, held by VCP
 XMPIB1_2    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
@@ -103,14 +103,8 @@ XMPIB1_8    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l
 XMCIB1_8    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMPIB1_9    SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMCIB1_9    IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_10   SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_10   IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_11   SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_11   IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB1_12   SIB1    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB1_12   IB1     VCP     SIB1    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 
-* Ib2, 92.5 uA
+* Ib2, 40 uA
 XMPIB2_1    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ unit
 XMCIB2_1    IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ low Vov, held by VCP
 XMPIB2_2    SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
@@ -143,73 +137,25 @@ XMPIB2_15   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l
 XMCIB2_15   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMPIB2_16   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMCIB2_16   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_17   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_17   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_18   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_18   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_19   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_19   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_20   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_20   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_21   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_21   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_22   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_22   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_23   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_23   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_24   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_24   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_25   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_25   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_26   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_26   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_27   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_27   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_28   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_28   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_29   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_29   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_30   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_30   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_31   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_31   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_32   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_32   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_33   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_33   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_34   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_34   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_35   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_35   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_36   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_36   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPIB2_37   SIB2    PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCIB2_37   IB2     VCP     SIB2    VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 
 * ----------------------------------------------------------------------------
-* VCAS replica, one quarter of the core input branch
+* VCAS replica, one unit of the core input branch
 * ----------------------------------------------------------------------------
 * Same unit devices as the core at the same current densities, so REPG
 * follows core node G at 50 uA input over corners.
-XMPRG1      SRG     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ Ib1/4
+XMPRG1      SRG     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ Ib1 of one Mb1 unit
 XMCRG1      VCAS    VCP     SRG     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ low Vov, held by VCP
 XMPRG2      SRG     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMCRG2      VCAS    VCP     SRG     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPRG3      SRG     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCRG3      VCAS    VCP     SRG     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPRI1      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ Iin/4 at 50 uA
+XMPRI1      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ with RG, one MM1 unit at 50 uA
 XMCRI1      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58    $ low Vov, held by VCP
 XMPRI2      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMCRI2      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMPRI3      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
 XMCRI3      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPRI4      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCRI4      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMPRI5      SRI     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8      w=6      l=1.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMCRI5      REPIN   VCP     SRI     VDD  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74     as=1.74     pd=12.58    ps=12.58
-XMREPM      REPIN   REPG    VSS     VSS  sky130_fd_pr__nfet_01v8      w=5.6    l=0.7   ad=1.624    as=1.624    pd=11.78    ps=11.78    $ one MM unit, MM1/4
-XMREPB      REPG    REPG    REPIN   VSS  sky130_fd_pr__nfet_01v8      w=6.95   l=0.7   ad=2.015    as=2.015    pd=14.48    ps=14.48    $ one Mb1 unit, Mb1/4
-XROFS       VCAS    REPG    VSS  sky130_fd_pr__res_high_po  w=0.35   l=30    $ offset, about 230 mV at 7.5 uA, +/-10 % with res corner
+XMREPM      REPIN   REPG    VSS     VSS  sky130_fd_pr__nfet_01v8      w=3.75   l=0.7   ad=1.087    as=1.087    pd=8.08     ps=8.08     $ one MM1 unit
+XMREPB      REPG    REPG    REPIN   VSS  sky130_fd_pr__nfet_01v8      w=13.25  l=0.4   ad=3.842    as=3.842    pd=27.08    ps=27.08    $ one Mb1 unit
+XROFS       VCAS    REPG    VSS  sky130_fd_pr__res_high_po  w=0.35   l=58    $ offset, about 290 mV at 5 uA, +/-10 % with res corner
 XCDEC       VCAS    VSS          sky130_fd_pr__cap_mim_m3_1 w=16     l=16    $ holds VCAS against Mc gate coupling
 
 * ----------------------------------------------------------------------------

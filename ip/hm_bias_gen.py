@@ -16,7 +16,7 @@ P = dict(
     tail_w=2.0, tail_l=1.2,
     cc_w=18.0, cc_l=18.0,
     rz_l=40.0,
-    rvcas_l=30.0,
+    rvcas_l=58.0,
     cdec_w=16.0, cdec_l=16.0,
     assist=1,
     prn_w=1.0, prn_l=4.0,           # probe sink, half a unit
@@ -24,7 +24,7 @@ P = dict(
     asl_w=4.0, asl_l=1.0,           # assist current limit from NBIAS
     clamp_w=1.8, clamp_l=0.5,       # IN clamp while disabled
     limit_w=2.0, limit_l=0.5,       # IN limiter while the core starts
-    n_ref=4, n_ib1=12, n_ib2=37, n_rg=3, n_ri=5,
+    n_ref=4, n_ib1=9, n_ib2=16, n_rg=2, n_ri=3,
 )
 for arg in sys.argv[1:]:
     key, value = arg.split("=", 1)
@@ -167,14 +167,14 @@ L += ["", f"* Ib2, {2.5 * P['n_ib2']:g} uA"]
 L += units("IB2_", P["n_ib2"], "SIB2", "IB2", "unit")
 L += [""]
 
-L += rule("VCAS replica, one quarter of the core input branch")
+L += rule("VCAS replica, one unit of the core input branch")
 L += ["* Same unit devices as the core at the same current densities, so REPG",
       "* follows core node G at 50 uA input over corners."]
-L += units("RG", P["n_rg"], "SRG", "VCAS", "Ib1/4")
-L += units("RI", P["n_ri"], "SRI", "REPIN", "Iin/4 at 50 uA")
-L += [mos("MREPM", "REPIN", "REPG", "VSS", "VSS", "nfet_01v8", W_MIRROR, L_MIRROR, "one MM unit, MM1/4"),
-      mos("MREPB", "REPG", "REPG", "REPIN", "VSS", "nfet_01v8", W_SHIFTER, L_SHIFTER, "one Mb1 unit, Mb1/4"),
-      res("ROFS", "VCAS", "REPG", P["rvcas_l"], "offset, about 230 mV at 7.5 uA, +/-10 % with res corner"),
+L += units("RG", P["n_rg"], "SRG", "VCAS", "Ib1 of one Mb1 unit")
+L += units("RI", P["n_ri"], "SRI", "REPIN", "with RG, one MM1 unit at 50 uA")
+L += [mos("MREPM", "REPIN", "REPG", "VSS", "VSS", "nfet_01v8", W_MIRROR, L_MIRROR, "one MM1 unit"),
+      mos("MREPB", "REPG", "REPG", "REPIN", "VSS", "nfet_01v8", W_SHIFTER, L_SHIFTER, "one Mb1 unit"),
+      res("ROFS", "VCAS", "REPG", P["rvcas_l"], "offset, about 290 mV at 5 uA, +/-10 % with res corner"),
       cap("CDEC", "VCAS", "VSS", P["cdec_w"], P["cdec_l"], "holds VCAS against Mc gate coupling"),
       ""]
 

@@ -70,8 +70,8 @@ GRID = 0.005
 # ----------------------------------------------------------------------------
 
 # Common-centroid rows, left to right; "-" is an end dummy
-MIRROR_ROW = "-BBABABABABB-"
-SHIFTER_ROW = "-DDCDCDDCDCDD-"
+MIRROR_ROW = "-BABABABBABABAB-"
+SHIFTER_ROW = "-DDCDCDCDCDD-"
 SLOT_DEVICE = {"A": "MM1", "B": "MM2", "C": "Mb1", "D": "Mb2"}
 
 # drain, gate, source of each device in the schematic

@@ -2,7 +2,7 @@
 
 Hunmira is a current-sense channel for the peak-current-mode controller of a buck converter on SKY130. A sense current of 5 to 100 uA enters IN and is copied by a triode-region current mirror into a 10 kOhm res_high_po resistor from VDD. A two-stage continuous-time comparator raises COMP while the resistor voltage SNS is below the threshold VTH. The mirror holds IN below 200 mV at 100 uA and passes 50 MHz of small-signal bandwidth at every corner.
 
-The mirror devices MM1 and MM2 both work in triode. A diode-connected level shifter Mb1, biased by the constant Ib1, holds IN one gate-source voltage below the mirror gate G. On the output side the shifter Mb2 conducts the output current as a common-gate device, and Ib2 into its source node X2 cancels the offset of the input side. The output side is a scaled replica of the input side at 50 uA (Mb2 runs near Mb1's current density, MM2 is 7/4 of MM1), so the cancellation holds over process and temperature. A cascode Mc, whose gate VCAS follows a replica of G, keeps the swing of OUT off Mb2. While EN is low a switch in hm_bias holds IN near VSS, and a diode-connected limiter holds IN below 1.2 V while the core comes up after EN rises.
+The mirror devices MM1 and MM2 both work in triode. A diode-connected level shifter Mb1, biased by the constant Ib1, holds IN one gate-source voltage below the mirror gate G. On the output side the shifter Mb2 conducts the output current as a common-gate device, and Ib2 into its source node X2 cancels the offset of the input side. The output side is a scaled replica of the input side at 39 uA, where Mb2 reaches Mb1's current density (MM2 is 8/6 of MM1), so the cancellation holds over process and temperature. The shifters run near weak inversion, which keeps the slope of the transfer within about 3 % over the corners and holds the untrimmed error within 10 % down to 5 uA. A cascode Mc, whose gate VCAS follows a replica of G, keeps the swing of OUT off Mb2. While EN is low a switch in hm_bias holds IN near VSS, and a diode-connected limiter holds IN below 1.2 V while the core comes up after EN rises.
 
 ```
           VDD ──────────────┬──────────────────────────┐

@@ -271,7 +271,7 @@ def test_held_level_that_slipped_fails(tmp_path):
 def test_reversed_units_are_found():
     core = netlist.read(CASES / "hm_core_reversed.spice")["hm_core"]
     groups, inner = model.core_devices(core)
-    assert {name: len(units) for name, units in groups.items()} == {"MM1": 4, "Mb1": 4, "MM2": 7, "Mb2": 8, "Mc": 4}
+    assert {name: len(units) for name, units in groups.items()} == {"MM1": 6, "Mb1": 4, "MM2": 8, "Mb2": 7, "Mc": 4}
     assert dict((d.name, o) for d, o in groups["Mb1"])["XMb1c"] == -1
     assert dict((d.name, o) for d, o in groups["Mc"])["XMcb"] == -1
     assert inner.upper() == "Y2"

@@ -315,3 +315,84 @@ times the overdrive the channel can give. The upward steps now stop at
 VDD. The high-threshold delay rose from 4.92 to 5.45 ns at ss and reads
 5.21 ns at ss_cold and 5.09 ns at ff_hot (scratch runs of the comp bench),
 within the 6 ns row.
+
+19. Transfer error over the sense range
+---------------------------------------
+
+The core of note 3 held the error at 50 uA but not below it. Its transfer
+was a straight line whose slope followed temperature, and the line pivoted
+near 60 uA, where Mb2 (8 units) reaches the current density of Mb1 (4
+units at Ib1 = 30 uA). At that current the output side is an exact scaled
+copy of the input side at every corner, so a slope error grows in
+proportion to the distance from it and reached -26 to +53 % at 5 uA.
+
+Three changes bring the error inside the own rows at 5, 10 and 100 uA.
+The shifters move to L=0.4 at a low current density (gm/ID of 21.6 at tt),
+which flattens the slope over temperature. Mb2 drops to 7 units and Ib1 to
+9 units (22.5 uA), so the pivot moves down to 39 uA, where a slope error
+costs less at the bottom of the range. MM1 is split into 6 units of the
+same 15.7 um2 and MM2 into 8, so that m = 8/6 matches the lower output
+conductance of the new shifters, and Ib2 falls to 16 units (40 uA). The
+VCAS offset rises from 226 mV to about 290 mV (n_rg of 2 units through a
+58 um resistor), because Mb2 otherwise leaves saturation at 100 uA at the
+hot corners. No standing current into Y2 was needed.
+
+The straight-line slope of the model's DC sweep and the dc bench's errors
+at the two corners that bound the slope are listed below. The old figures
+are from a scratch run of the dc bench at the five corners (run dc0) and
+the slopes from the model of the sign-off run of commit f35df0c. The new
+figures are from signoff sim runs of the dc and model benches on the
+extracted core (runs t8 and model_t8).
+
+======= ======= ====== ======= ======== ======= ========
+Core    Corner  Slope  5 uA    10 uA    50 uA   100 uA
+======= ======= ====== ======= ======== ======= ========
+Old     ss_cold 1.020  -25.9 % -12.1 %  -0.63 % +0.60 %
+Old     ff_hot  0.941  +53.2 % +24.8 %  +0.31 % -2.97 %
+New     ss_cold 1.010  -5.7 %  -1.7 %   +0.75 % +0.84 %
+New     ff_hot  0.977  -4.0 %  +0.8 %   -0.26 % -1.88 %
+======= ======= ====== ======= ======== ======= ========
+
+Before the trials an idealised core (ideal Ib1 and Ib2, Mc driven from G
+plus a fixed offset) was swept over unit counts, widths and lengths to find
+the direction. It read the slope spread of the real cells about a third
+low, so it was used only to rank sizings. Eight sizings were then tried on
+the cells, as listed below. Each trial was a scratch ngspice DC sweep from
+5 to 100 uA of the schematic core with hm_bias from its generator at the
+five corners, and the delay column is a scratch run of the range bench's
+10 uA threshold at ss on the same netlist, which reads 0.15 to 0.3 ns below
+the extracted core. Trials 5 and 8 were also run with signoff sim on the
+extracted core (runs t5 and t8). Sizes are units of W/L in um, and Ib1 and
+Ib2 are counts of 2.5 uA units. The errors are the extremes over the five
+corners.
+
+===== ============ ============= ======= ================ =============== ============== =============== ======== ====================================
+Trial MM1:MM2      Mb1:Mb2       Ib1:Ib2 Slope            5 uA            10 uA          100 uA          Delay    Outcome
+===== ============ ============= ======= ================ =============== ============== =============== ======== ====================================
+1     4:5 5.6/0.7  4:4 13.9/0.7  12:18   0.755 to 0.824   +49 to +84 %    +17 to +31 %   -19 to -14 %    not run  m too small, slope spread unchanged
+2     4:6 5.6/0.7  4:6 13.3/0.5  8:18    0.929 to 1.014   -63 to -51 %    -30 to -22 %   -9.4 to -1.7 %  not run  Mb2 in triode at 100 uA (VCAS 150 mV)
+3     5:7 4.48/0.7 4:8 12.0/0.5  6:12    0.993 to 1.047   -21 to -11 %    -6.6 to -0.7 % -0.6 to +3.7 %  not run  +3.2 % at 50 uA, no pattern for 5:7
+4     6:8 3.73/0.7 4:8 12.0/0.5  8:15    0.961 to 1.012   -17 to +1.3 %   -6.7 to +2.7 % -3.1 to +0.5 %  not run  errors at 5, 10 and 100 uA
+5     6:8 3.75/0.7 4:8 11.95/0.5 8:15    0.959 to 1.010   -17 to +5.1 %   -6.9 to +4.4 % -3.4 to +0.5 %  15.36 ns delay_low_threshold 15.66 ns (run t5)
+6     6:8 3.75/0.7 4:8 9.55/0.4  8:15    0.939 to 0.969   +15 to +20 %    +6.3 to +10 %  -4.4 to -2.1 %  14.06 ns slope low for m = 8/6, L=0.4 kept
+7     6:8 3.75/0.7 4:7 13.5/0.4  8:14    0.980 to 1.013   -1.9 to +2.7 %  +1.1 to +3.2 % -1.5 to +1.4 %  14.73 ns +1.67 % at 50 uA, less delay margin
+8     6:8 3.75/0.7 4:7 13.25/0.4 9:16    0.977 to 1.010   -5.5 to -0.5 %  -1.6 to +1.2 % -1.9 to +0.9 %  14.61 ns chosen
+===== ============ ============= ======= ================ =============== ============== =============== ======== ====================================
+
+Trial 5 shows why the low-current mirror slowed. With the lower output
+conductance of MM2, X2 settles on the transconductance of Mb2 alone, and at
+10 uA the node's conductance fell from 0.51 to 0.30 mS at ss (scratch AC
+run with X2 held). The shorter shifters of trials 6 to 8 take gate area off
+X2 and G and restore most of the speed.
+
+The chosen core meets every row on the extracted core (run t8). Its
+tightest figures at ss are delay_low_threshold at 14.85 ns against 15 ns,
+V(IN) at 100 uA of 188 mV against 200 mV and a margin of 17 mV on Mc at
+OUT = 0.5 V, and the error at 100 uA reads -1.88 % at ff_hot against 2 %.
+Bandwidth rose to 96.4 MHz at ss and 118.8 MHz at tt, and power at tt fell
+from 0.585 to 0.464 mW. The 200-sample run of the dc bench at tt (run
+mm_t8) gives a sigma of 1.94 % at 50 uA, against 2.11 % before, and 12.4 %
+at 5 uA and 6.7 % at 10 uA. The transfer now bends at the hot corners (up
+to 0.87 uA about a straight line at ff_hot), so the model's distortion for
+the 40 uA plus 35 uA sine rose to 0.51 to 1.21 % against the 0.5 % stretch
+row. The transistor distortion bench was not run.

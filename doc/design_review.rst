@@ -317,3 +317,82 @@ with the test or run that now covers each.
        reversed netlist, 15.916 % with the transistors as denominator,
        worst picks in either order, and a missing, empty or garbled
        ngspice output that fails.
+
+4. Fourth round
+---------------
+
+The plan for accuracy over the whole sense range and for drawing every
+leaf was reviewed with the built cells, the benches and the results of the
+sign-off run of commit f35df0c. The cases are listed below with the test or
+run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The mirror alone gives a 200-sample sigma of 2.11 % at 50 uA, so a
+       trip point goal of 2.0 % cannot be met with any comparator. A
+       30-sample sigma carries about 13 % of uncertainty, and drawing a
+       leaf renumbers its devices and redraws the samples.
+     - Blocks the trip point goal
+     - The trip point goal at 50 uA is 2.3 % on 200 samples, split 2.0 %
+       for the mirror and 1.0 % for the comparator. At a 10 uA threshold
+       the sigma is stated with no goal. Mismatch is judged on 200
+       samples, and the 30-sample rows of the sign-off watch it.
+     - make mismatch (dc bench) and make trip (main bench and its 10 uA
+       twin main_low), 200 samples at tt. The three 30-sample offset
+       rows of the comparator.
+   * - 27
+     - core_bw, bias, margins and the model's block runs wire the leaves
+       without hm_channel, so route loads moved into hm_channel would
+       vanish from them, and the model's planted fault with them.
+     - Blocks the meaning of core_bandwidth and model_bandwidth
+     - The cell hm_routes holds every estimated route between leaves,
+       each naming its floorplan distance. hm_channel and every deck
+       that wires leaves instantiate it, and the model's fault is
+       planted in it.
+     - The model fault of the channel's configuration, caught by
+       model_bandwidth_predicted at every corner. The model's c_g at tt
+       read 686.8 fF before and after the move (scratch runs of the
+       model bench).
+   * - 28
+     - Magic extracts res_high_po of width 0.35 um and 1.41 um under
+       width-specific names whose values were said to differ from the
+       generic model by up to 12 %, which would cut Mc's margin at ss.
+     - Blocks LVS of hm_iv and hm_bias
+     - The schematics use the width-specific names. Under the kit's
+       combined models, which every signoff run uses, each name is the
+       generic model with its width fixed, so no figure moved and the
+       VCAS offset needed no re-centring for this reason (failure note
+       19). The 12 % applies to the kit's other ngspice library only.
+     - The cascode margin rows and the bias bench at the five corners,
+       identical before and after the change. LVS of the drawn
+       resistors comes with their layout.
+   * - 29
+     - The comparator drew 53.6 uA against its own 60 uA row, and its
+       delay rows had about 0.5 ns left at ss, so a redesign that spends
+       the supply's headroom on fold sources breaks its own rows.
+     - Blocks the comparator current row
+     - The comparator is redesigned within its own rows (failure note
+       21).
+     - comparator_current at tt, the comparator delay rows and
+       delay_low_threshold at every corner, and the three offset sigma
+       rows.
+   * - 30
+     - A standing current into Y2 reaches Iout undivided while Ib2 at X2
+       reaches it through about 0.52, so moving current from Ib2 to Y2
+       shifts the null by about -19 % at 50 uA. The low-current error
+       was first taken for a bend where Mb2 leaves strong inversion.
+     - Degrades the transmission error and the low-current goals
+     - The error is a slope that follows temperature about a pivot.
+       The first-order lever was used (shifters at L=0.4 near weak
+       inversion, Mb2 of 7 units and Ib1 of 9, mirror 6:8) and no
+       standing current into Y2 was needed (failure note 20).
+     - Own rows on the transfer error at 5, 10 and 100 uA at every
+       corner (dc bench), the model's DC sweep, and make mismatch.

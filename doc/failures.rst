@@ -436,4 +436,6 @@ mm_t8) gives a sigma of 1.94 % at 50 uA, against 2.11 % before, and 12.4 %
 at 5 uA and 6.7 % at 10 uA. The transfer now bends at the hot corners (up
 to 0.87 uA about a straight line at ff_hot), so the model's distortion for
 the 40 uA plus 35 uA sine rose to 0.51 to 1.21 % against the 0.5 % stretch
-row. The transistor distortion bench was not run.
+row. make distortion on the same netlists gives 0.661 % (tt), 1.157 % (ss),
+0.514 % (ss_cold), 0.509 % (ff) and 1.237 % (ff_hot) on the transistors, so
+the model follows them within 2.1 % and the miss is the circuit's.

@@ -62,6 +62,13 @@ set idd_max  = -$fail
 set off_max  = -$fail
 set comp_max = -$fail
 
+* Averaging windows for COMP high, COMP low and disabled. meas avg over a
+* window outside the run returns 0 and does not fail, so every window is
+* checked against the run and the current figures are dropped if one is out.
+set avg_from = ( 15n 35n 110n )
+set avg_to   = ( 25n 45n 120n )
+set inside   = 1
+
 foreach k 1 2 3
   set tag   = $tags[$k]
   set level = $levels[$k]
@@ -96,10 +103,18 @@ foreach k 1 2 3
   let low_$tag      = $fail
   let off_$tag      = $fail
   let comp_off_$tag = $fail
-  meas tran high_$tag     avg i(VIDD) from=15n  to=25n
-  meas tran low_$tag      avg i(VIDD) from=35n  to=45n
-  meas tran off_$tag      avg i(VIDD) from=110n to=120n
-  meas tran comp_off_$tag max v(comp) from=110n to=120n
+  meas tran high_$tag     avg i(VIDD) from=$avg_from[1] to=$avg_to[1]
+  meas tran low_$tag      avg i(VIDD) from=$avg_from[2] to=$avg_to[2]
+  meas tran off_$tag      avg i(VIDD) from=$avg_from[3] to=$avg_to[3]
+  meas tran comp_off_$tag max v(comp) from=$avg_from[3] to=$avg_to[3]
+
+  let t_first = time[0]
+  let t_last  = time[length(time) - 1]
+  foreach n 1 2 3
+    if $avg_from[$n] < t_first or $avg_to[$n] > t_last
+      set inside = 0
+    end
+  end
 
   let worst    = max($idd_max, max(high_$tag, low_$tag))
   set idd_max  = "$&worst"
@@ -119,18 +134,20 @@ foreach k 1 2 3
 end
 
 * largest supply current over every threshold and output state
-if $idd_max < 1e29
-  let idd_ua = 1e6*$idd_max
-  echo "idd_ua = $&idd_ua"
-end
+if $inside = 1
+  if $idd_max < 1e29
+    let idd_ua = 1e6*$idd_max
+    echo "idd_ua = $&idd_ua"
+  end
 
-* EN low leaves INN below VTH, so COMP must be held low
-if $off_max < 1e29
-  let idd_off_ua = 1e6*$off_max
-  echo "idd_off_ua = $&idd_off_ua"
-end
-if $comp_max < 1e29
-  echo "comp_off_v = $comp_max"
+  * EN low leaves INN below VTH, so COMP must be held low
+  if $off_max < 1e29
+    let idd_off_ua = 1e6*$off_max
+    echo "idd_off_ua = $&idd_off_ua"
+  end
+  if $comp_max < 1e29
+    echo "comp_off_v = $comp_max"
+  end
 end
 .endc
 

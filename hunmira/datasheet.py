@@ -46,8 +46,10 @@ COMPARED = ("model_bw_mhz", "transistor_bw_mhz", "bw_error_pct", "delay_predicte
 NOISE    = "noise_estimate"
 BAND     = ("noise_band_low_khz", "noise_band_high_mhz")
 TRIODE   = {"MM1": "mm1", "MM2": "mm2"}
-MISMATCH = (("transmission_error_sigma", "Transmission error sigma at 50 uA"),
-            ("comparator_offset_sigma",  "Comparator offset sigma at VTH = 1.0 V"))
+MISMATCH = (("transmission_error_sigma",      "Transmission error sigma at 50 uA"),
+            ("comparator_offset_sigma_low",  "Comparator offset sigma at VTH = 0.45 V"),
+            ("comparator_offset_sigma_mid",  "Comparator offset sigma at VTH = 1.0 V"),
+            ("comparator_offset_sigma_high", "Comparator offset sigma at VTH = VDD - 0.1 V"))
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 

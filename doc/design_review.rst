@@ -226,14 +226,13 @@ scratch run is named.
        VTH = 1.0 V, a trip-point sigma of about 2.6 % of 50 uA on its
        own, more than the mirror's.
      - Degrades the main function's accuracy
-     - Both pairs widened and the fold and conversion mirrors moved to
-       L=1, for 8.55 mV. Three recorded sizings missed 5 mV, because
-       the PMOS summing units carry 72 % of the variance and cannot
-       grow within the delay rows.
-     - comparator_offset_sigma row (30 samples, tt), listed as pending
-       with its best figure. The trip point of the whole channel has a
-       sigma of 2.53 % of 50 uA (scratch run of the main bench with 30
-       samples at tt).
+     - Three sizings of the first circuit missed 5 mV, because its PMOS
+       summing units carried 72 % of the variance. The summing stage is
+       now a folded cascode whose large pfet_01v8 fold sources and long
+       mirror sit at low-impedance nodes, with clamps on its output, for
+       3.04, 2.02 and 2.41 mV at VTH = 0.45 V, 1.0 V and VDD - 0.1 V.
+     - comparator_offset_sigma_low, _mid and _high rows (30 samples, tt),
+       and make trip (200 samples of the whole channel at tt).
 
 3. Third round
 --------------

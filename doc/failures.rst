@@ -439,3 +439,108 @@ the 40 uA plus 35 uA sine rose to 0.51 to 1.21 % against the 0.5 % stretch
 row. make distortion on the same netlists gives 0.661 % (tt), 1.157 % (ss),
 0.514 % (ss_cold), 0.509 % (ff) and 1.237 % (ff_hot) on the transistors, so
 the model follows them within 2.1 % and the miss is the circuit's.
+
+21. Folded-cascode comparator
+-----------------------------
+
+The comparator of note 13 was rebuilt around a folded-cascode summing stage.
+The NMOS pair folds into two pfet_01v8 sources of six units (W=4 L=2.5,
+15 uA a side), the PMOS pair into a long nfet_01v8 mirror (W=2.5 L=2.5), and
+lvt cascodes carry both into the output node sum_out, which drives the old
+gain stage and inverter. The loads now sit at low-impedance fold nodes, so
+they can be long and large, and pfet_01v8 has about half the mismatch of
+pfet_01v8_lvt (5.86 against 10.89 mV um). The pairs could not give area to
+the loads. At the ends of the range one pair works alone, and its own
+mismatch was already 3.86 mV (NMOS, 4 um2 a side) and 4.45 mV (PMOS, 12 um2
+a side), so both pairs grew instead (8 and 20 um2 a side).
+
+Four sizings were tried, the scratch circuits c1, c7 and c16 and the
+committed one. Sigma is from scratch Monte Carlo runs of 60 samples
+(seeds 1000 to 1059, scratch runs mc_c1 and mc_c16), from the linearised
+breakdown of note 12 (lin), or from the signoff sim run of the comp_offset
+bench over its 30 fixed samples (fc4). Delays are the comp bench's
+comparator_delay rows, current is comp.idd_ua at tt, and the last column is
+delay_low_threshold of the range bench.
+
+===== ============================ ====================== ====================== ======= ===========
+Trial Change                       Sigma at 0.45/1.0/top  Comparator delay,      Current Range, low
+                                   (mV)                   worst
+===== ============================ ====================== ====================== ======= ===========
+fc1   folded cascode, no clamps    2.75/2.20, 3.32 (lin)  17.0 ns (ss, top)      45.4 uA not run
+fc2   clamps to the rails, soft    2.92/2.37/3.31 (lin)   5.77 ns (ss_cold, mid) 55.9 uA 15.56 ns
+      PMOS tail                                                                          (ss)
+fc3   clamps crossed to the mirror 3.04/2.23/2.94         4.88 ns (ff_hot, top)  56.5 uA 15.41 ns
+      side                                                                               (ff_hot)
+fc4   smaller PMOS pair, narrower  3.04/2.02/2.41         4.23 ns (ff_hot, top)  55.0 uA 14.37 ns
+      cascodes, short XMGP                                                               (ff_hot)
+===== ============================ ====================== ====================== ======= ===========
+
+fc4 is the committed circuit. Its three sigma rows are met with 3.04, 2.02 and
+2.41 mV, against linearised estimates of 3.37, 2.51 and 3.11 mV.
+
+22. Fold nodes that follow the output
+-------------------------------------
+
+In fc1 sum_out swung from rail to rail. With sum_out at VDD the top cascode
+and fold source were in triode and top_m rose to VDD, and with sum_out low
+bottom_m fell to 40 mV. Each edge waited for the fold node to recover on
+the few microamperes of the pair, which gave 13 ns at the top threshold at
+tt (scratch run d_c1). Clamps on sum_out now turn on as it nears the edge of
+either cascode. XMLP has its gate on pcas and XMLN on ncas, so each follows
+the threshold of the cascode it protects.
+
+The first clamps (fc2) went from sum_out to VSS and from VDD to sum_out. The
+second draws its current from the supply in the COMP low state, which put
+the comparator current at 61.4 uA against 55.8 uA with the crossed clamp
+(scratch runs c12 and c13). Its gate also stayed biased with EN low, so the
+disabled current read 9.6 uA. The clamps now cross to the mirror side, XMLP into bottom_p and XMLN from
+top_p. The excess then returns through the mirror, which limits it, and no
+supply current is spent. XMPCU and XMNCO pull pcas and ncas off with EN low,
+and the disabled current is 0.15 to 0.48 uA over the corners (signoff sim of
+the comp bench, run comp_final1).
+
+23. PMOS pair at the top of the range
+-------------------------------------
+
+At VTH = VDD - 0.1 V the comp bench steps INN 0.4 V below VTH, which turns on
+the INN device of the PMOS pair while the INP device stays off. With a stiff
+PMOS tail its current exceeded what XMDM could sink, bottom_m charged to
+1.5 V (ss, scratch run w_c4_hi_ss) and took 4 ns to come back. The PMOS tail
+is now an lvt device mirrored from the pcas diode, whose high overdrive
+lets its current fade as tail_p nears VDD. At ff_hot the lvt threshold is
+0.2 V and the tail still passes a few microamperes there. The crossed XMLP
+adds its current to the diode side in that state, so XMDM follows it.
+
+24. Clamp leakage at ss and input capacitance
+---------------------------------------------
+
+A clamp of W=4 L=0.5 leaked 0.4 uA at the trip point at ss and moved the
+offset to -3.4 mV at the top threshold (scratch run c10), because pcas is
+referred to VDD and sum_out to VSS, and at 1.62 V and 125 C the window
+between them was 0.3 V. The pcas diode was made denser (W=0.7 L=4), which
+lifts pcas by the fold source's spare vds, and the worst systematic offset
+is now -0.76 mV (ss).
+
+fc3 missed delay_low_threshold at ff_hot with 15.41 ns against 13.28 ns for
+the comparator of note 13. The comparator loaded SNS with 93 to 124 fF at the
+top threshold against 38 to 42 fF before (scratch runs cin, AC at 10 MHz), mostly the
+PMOS pair of 32 um2 a side, which is off there but keeps its overlap and
+depletion charge. The PMOS pair went to 20 um2 a side, the cascodes to W=3,
+and XMGP to W=2 L=0.6, whose smaller drain speeds the rise of the stage.
+The delay is now 14.37 ns at ff_hot, the tightest figure of the range bench.
+
+The larger pairs cost margin in two rows that still hold. trip_point at tt
+moved from 0.80 to 1.52 %, because on the slow ramp of the main bench
+sum_out must slew from its clamp to the trip level of XMGN on a small
+overdrive. bandwidth_stretch at tt moved from 102.2 to 100.87 MHz, and
+bandwidth at ss from 83.25 to 81.92 MHz (signoff sim runs main_final1 and
+bw_final1).
+
+25. Offset bench run time
+-------------------------
+
+A DC point of the offset sweep takes about 20 ms, so one sweep of +/-100 mV
+in 0.1 mV steps takes about 40 s, and three thresholds over 30 samples would
+take about an hour of CPU. The bench now sweeps +/-100 mV in 1 mV steps and then
++/-2 mV around that crossing in 50 uV steps. The 30-sample run takes 2 min
+on two cores (signoff sim run off_final1).

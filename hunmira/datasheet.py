@@ -336,7 +336,8 @@ def recorded_mismatch(readme):
     if not path.is_file():
         raise DatasheetError(f"no {path} for the recorded 200-sample figure")
     lines = [line for line in path.read_text().splitlines()
-             if line.startswith("|") and "200 samples" in line and "make mismatch" in line]
+             if line.startswith("| Transmission error sigma at 50 uA")
+             and "200 samples" in line and "make mismatch" in line]
     if len(lines) != 1:
         raise DatasheetError(f"{path} holds {len(lines)} table lines of the 200-sample run, not one")
     value = re.search(r"\|\s*([\d.]+) %\s*\|", lines[0])

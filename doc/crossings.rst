@@ -28,28 +28,35 @@ ss_cold_high           ss      1.98 V -40 C  high
 2. Results
 ----------
 
-Every row of the configuration was met at every crossing, except the
-comparator current, which the specification states at typical only. The
-figures closest to their limits are listed below for each corner.
+The run below is the command of ``make crossings``, run with eight cores in
+place of two, on commit 392c167, with the mirror of 6 and 8 units, the
+shifters at L=0.4 and the folded-cascode comparator. Every row of the
+configuration was met at every crossing except transfer_error_100u, an own
+row, which reads -2.15 % with slow transistors at 1.62 V, 125 C and low
+passives. The figures closest to their limits are listed below for each
+corner.
 
-==================== ====== ======= ======= ====== ======= ======= ====== =======
-Corner               V(IN)  Error   BW      Delay  Delay   Ib2     Mc     Comp
-                     100 uA 50 uA           50 uA  10 uA   ratio   margin current
-==================== ====== ======= ======= ====== ======= ======= ====== =======
-ff_hot_low           146 mV +0.26 % 89 MHz  6.3 ns 12.9 ns -0.07 % 105 mV 57 uA
-ss_hot_passive_low   149 mV -0.15 % 86 MHz  6.9 ns 14.5 ns -0.03 % 113 mV 53 uA
-ss_cold_passive_low  107 mV -1.40 % 115 MHz 6.4 ns 13.4 ns +0.01 % 204 mV 49 uA
-ff_cold_passive_high 105 mV -0.22 % 115 MHz 5.7 ns 12.2 ns -0.06 % 141 mV 55 uA
-ff_hot_passive_high  146 mV +1.16 % 88 MHz  6.5 ns 13.1 ns -0.08 % 45 mV  62 uA
-ss_cold_high         107 mV -0.89 % 111 MHz 6.6 ns 13.1 ns +0.29 % 152 mV 53 uA
-==================== ====== ======= ======= ====== ======= ======= ====== =======
+==================== ====== ======= ======= ======= ====== ======= ======= ====== =======
+Corner               V(IN)  Error   Error   BW      Delay  Delay   Ib2     Mc     Comp
+                     100 uA 50 uA   100 uA          50 uA  10 uA   ratio   margin current
+==================== ====== ======= ======= ======= ====== ======= ======= ====== =======
+ff_hot_low           185 mV -0.29 % -1.94 % 105 MHz 6.0 ns 12.5 ns -0.08 % 78 mV  56 uA
+ss_hot_passive_low   188 mV -0.55 % -2.15 % 100 MHz 6.5 ns 13.0 ns -0.03 % 88 mV  54 uA
+ss_cold_passive_low  132 mV +0.05 % +0.05 % 134 MHz 5.8 ns 11.3 ns +0.01 % 173 mV 51 uA
+ff_cold_passive_high 129 mV +0.96 % +0.88 % 133 MHz 5.4 ns 11.9 ns -0.06 % 93 mV  55 uA
+ff_hot_passive_high  185 mV +0.47 % -0.96 % 101 MHz 6.2 ns 14.5 ns -0.08 % 3.3 mV 57 uA
+ss_cold_high         132 mV +0.61 % +0.80 % 127 MHz 5.9 ns 12.7 ns +0.28 % 108 mV 54 uA
+==================== ====== ======= ======= ======= ====== ======= ======= ====== =======
 
-The limits are 200 mV, +/-2 %, 50 MHz, 15 ns, 15 ns, +/-0.3 %, 0 mV and
-60 uA at typical. Three figures have little margin. The delay against a
-10 uA threshold reaches 14.5 ns with slow transistors and low passives,
-because the mirror settles slowly near 5 uA and the comparator then sees
-a slow ramp near VDD, where only its NMOS pair conducts. The Ib2 ratio
-reaches +0.29 % with slow transistors at 1.98 V and -40 C. The cascode
-margin of Mc falls to 45 mV with fast transistors, high passives and
-125 C. No block stopped working at any crossing, so no case was added
-as a row.
+The limits are 200 mV, +/-2 %, +/-2 %, 50 MHz, 15 ns, 15 ns, +/-0.3 %,
+0 mV and 60 uA at typical. The errors at 5 and 10 uA stay within -7.1 %
+and -2.4 % (ss_cold_high). The miss at 100 uA and the thin Mc margin have
+one cause. VCAS sits a res_high_po drop above a replica of G, so the
+offset follows the resistor corner. With low passives it falls and Mb2
+nears the edge of saturation at 100 uA when hot, and with high passives it
+rises and leaves Mc 3.3 mV at OUT = 0.5 V with fast transistors at 125 C.
+A change of the resistor's length moves VCAS the same way at both ends, so it cannot widen the window. The case is
+listed in signoff/pending, and the mend is an offset that does not follow
+the resistor corner. The Ib2 ratio reaches +0.28 % with slow transistors at
+1.98 V and -40 C, and the delay against a 10 uA threshold reaches 14.5 ns
+with fast transistors, high passives and 125 C.

@@ -345,8 +345,9 @@ run that now covers each.
        the sigma is stated with no goal. Mismatch is judged on 200
        samples, and the 30-sample rows of the sign-off watch it.
      - make mismatch (dc bench) and make trip (main bench and its 10 uA
-       twin main_low), 200 samples at tt. The three 30-sample offset
-       rows of the comparator.
+       twin main_low), 200 samples at tt: 2.14 % for the mirror and
+       2.22 % for the trip point at 50 uA, 7.60 % for the trip point at
+       10 uA. The three 30-sample offset rows of the comparator.
    * - 27
      - core_bw, bias, margins and the model's block runs wire the leaves
        without hm_channel, so route loads moved into hm_channel would

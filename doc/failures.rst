@@ -544,3 +544,20 @@ in 0.1 mV steps takes about 40 s, and three thresholds over 30 samples would
 take about an hour of CPU. The bench now sweeps +/-100 mV in 1 mV steps and then
 +/-2 mV around that crossing in 50 uV steps. The 30-sample run takes 2 min
 on two cores (signoff sim run off_final1).
+
+26. VCAS window at the crossing corners
+---------------------------------------
+
+The core of note 20 meets every own row at the five sign-off corners, but
+the crossing corners (``make crossings`` on commit 392c167, doc/crossings.rst)
+show that the VCAS offset has little room. The offset is a res_high_po drop
+above a replica of G, so it follows the resistor corner by about +/-10 %.
+With slow transistors at 1.62 V, 125 C and low passives the offset falls
+and Mb2 nears the edge of saturation at 100 uA, which takes the error there
+to -2.15 % against the own row's 2 %. With fast transistors at 1.98 V,
+125 C and high passives it rises and leaves Mc 3.3 mV above vdsat at
+OUT = 0.5 V. The 58 um resistor of note 20 moves both ends the same way,
+so its length cannot widen the window. The fix is an offset that does not
+follow the resistor corner, for example a drop set by a resistor current
+that is itself referred to a res_high_po. It has not been made, and the
+case is listed in signoff/pending.

@@ -23,36 +23,40 @@ The table below gives the worst figure of each locked row over the five corners 
 <!-- results, written by python3 -m hunmira.results -->
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| input_voltage | at most 200 | 148.5 mV | ss | hm_core extracted, other cells schematic |
-| transmission_error | at least -2, at most 2 | -0.9872 % | ff | hm_core extracted, other cells schematic |
-| transmission_error_sigma | at most 2.5 | 1.857 % | tt, sigma of 30 samples | hm_core extracted, other cells schematic |
-| output_resistance | at least 200 | 3684 kOhm | ss | hm_core extracted, other cells schematic |
-| bandwidth | at least 50 | 83.25 MHz | ss | hm_core extracted, other cells schematic |
-| delay | at most 15 | 7.016 ns | ss | hm_core extracted, other cells schematic |
-| power | at most 0.75 | 0.5845 mW | tt | hm_core extracted, other cells schematic |
-| model_bandwidth | at most 15 | 0.5402 % | ss | model, from block runs (hm_core extracted, other cells schematic) |
-| trip_point | at least -3, at most 3 | 0.7958 % | tt | hm_core extracted, other cells schematic |
+| input_voltage | at most 200 | 188.2 mV | ss | hm_core extracted, other cells schematic |
+| transmission_error | at least -2, at most 2 | 0.7519 % | ss_cold | hm_core extracted, other cells schematic |
+| transmission_error_sigma | at most 2.5 | 1.768 % | tt, sigma of 30 samples | hm_core extracted, other cells schematic |
+| output_resistance | at least 200 | 2435 kOhm | ss | hm_core extracted, other cells schematic |
+| bandwidth | at least 50 | 95.21 MHz | ss | hm_core extracted, other cells schematic |
+| delay | at most 15 | 6.462 ns | ss | hm_core extracted, other cells schematic |
+| power | at most 0.75 | 0.4621 mW | tt | hm_core extracted, other cells schematic |
+| model_bandwidth | at most 15 | 2.734 % | ss_cold | model, from block runs (hm_core extracted, other cells schematic) |
+| trip_point | at least -3, at most 3 | 1.046 % | tt | hm_core extracted, other cells schematic |
 | function | at least 2, at most 2 | 2 | tt | hm_core extracted, other cells schematic |
 | peaking | at most 1.0 | 0 dB | tt | hm_core extracted, other cells schematic |
-| enable_settling | at most 1000 | 217.4 ns | ss | hm_core extracted, other cells schematic |
-| bandwidth_stretch | at least 100 | 102.2 MHz | tt | hm_core extracted, other cells schematic |
-| distortion | at most 0.5 | 0.5342 % | ff | model, from block runs (hm_core extracted, other cells schematic) |
+| enable_settling | at most 1000 | 230.5 ns | ss | hm_core extracted, other cells schematic |
+| bandwidth_stretch | at least 100 | 117.8 MHz | tt | hm_core extracted, other cells schematic |
+| distortion | at most 0.5 | 1.214 % | ff_hot | model, from block runs (hm_core extracted, other cells schematic) |
 
-From the sign-off run (signoff run signoff/hunmira.toml) of commit 386e143 in a clean clone by .ci/run, 2026-12-25.
+From the sign-off run (make signoff) of commit 38f2aae in the development checkout, 2026-12-26.
 <!-- end of results -->
 
-The drawn core has a configuration of its own, signoff/hm_core.toml, which ended SIGNOFF PASS in the same CI run (commit 386e143): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match of 27 devices, and the core_bandwidth row met with 88.5 MHz at ss (108.4 MHz at tt), with hm_core extracted between schematic hm_bias and hm_iv. The cell is 33.86 by 18.17 um, and Magic extracts 75.8 fF of wiring (hm_core.wiring_fF), with no coupling from OUT to G or IN.
+The drawn core has a configuration of its own, signoff/hm_core.toml, which ended SIGNOFF PASS in the same run (commit 38f2aae): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match of 29 devices and 6 ports, and the core_bandwidth row met with 102.7 MHz at ss (126.4 MHz at tt), with hm_core extracted between schematic hm_bias and hm_iv. The cell is 37.66 by 22.17 um, and Magic extracts 93.8 fF of wiring (hm_core.wiring_fF), with 1.2 aF from OUT to G and no capacitor from OUT to IN.
 
-The own rows of signoff/hunmira.toml were all met in that run except comparator_offset_sigma, which is listed as pending. The distortion stretch row, which gates nothing, is missed at ss, ss_cold and ff with 0.519, 0.532 and 0.534 %. make distortion gives 0.513, 0.526 and 0.532 % on the transistors at those corners, so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same CI run, the others from the runs named.
+Every own row of signoff/hunmira.toml was met in that run, which ended SIGNOFF PASS. The own rows on the untrimmed transfer error hold at every corner: -5.73 % (ss_cold) at 5 uA against 10 %, -1.71 % (ss_cold) at 10 uA against 5 %, and -1.88 % (ff_hot) at 100 uA against 2 %. The tightest own figures are delay_low_threshold at 14.71 ns (ff_hot) against 15 ns, a margin of 17.4 mV on Mc at ss with OUT held at 0.5 V, and 55.0 uA of comparator current at tt against 60 uA. That row counts the comparator alone, and the power row counts the 10 uA NBIAS reference with the rest of the channel. The distortion stretch row, which gates nothing, is missed at every corner (0.506 % at ff to 1.214 % at ff_hot from the model) since the shifters moved to L=0.4, and make distortion gives 0.509 % to 1.237 % on the transistors, so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same run, the others from the runs named. The comparator changed after commit 606d00b, and it comes after the core and the bias cell in the netlist, so their mismatch draws are the same in both.
 
 | Figure | Value | Run |
 |---|---|---|
-| Transmission error sigma at 50 uA | 1.86 % | 30 samples, CI |
-| Transmission error sigma at 50 uA | 2.11 % | 200 samples, make mismatch |
-| Comparator offset sigma at VTH = 1.0 V | 8.55 mV (row: at most 5 mV) | 30 samples, CI |
-| Trip point sigma of the whole channel at 50 uA | 2.53 % of 50 uA | 30 samples, scratch run of the main bench |
+| Transmission error sigma at 50 uA | 1.77 % | 30 samples, make signoff |
+| Transmission error sigma at 50 uA | 2.14 % | 200 samples, make mismatch on commit 606d00b |
+| Transmission error sigma at 10 uA | 7.59 % | 200 samples, make mismatch on commit 606d00b |
+| Comparator offset sigma at VTH = 0.45 V | 3.04 mV | 30 samples, make signoff |
+| Comparator offset sigma at VTH = 1.0 V | 2.02 mV | 30 samples, make signoff |
+| Comparator offset sigma at VTH = VDD - 0.1 V | 2.41 mV | 30 samples, make signoff |
+| Trip point sigma of the whole channel at 50 uA | 2.22 % of 50 uA | 200 samples, make trip on commit 392c167 |
+| Trip point sigma of the whole channel at 10 uA | 7.60 % of 10 uA | 200 samples, make trip on commit 392c167 |
 
-The 200-sample sigma is above the design target of 2.0 % and within the specification's 2.5 %. doc/failures.rst records why the core was not resized, and the three comparator sizings that missed 5 mV. The crossing corners that the specification's ranges allow are recorded in doc/crossings.rst. Every row held there except the comparator current, which the specification states at typical and which reached 61.6 uA with fast transistors, high passives and 125 C. The closest figure to a limit is 14.5 ns against a 10 uA threshold with slow transistors and low passives.
+The 200-sample sigma of the transmission error at 50 uA was 2.11 % before the core changed (make mismatch on commit 28dae0f) and is 2.14 % now, above the design target of 2.0 % and within the specification's 2.5 %. A scratch run of the same core with the bias cell still typed out by its former generator gave 1.94 %. The devices and sizes are the same, so the difference is taken as sampling spread: a 200-sample sigma carries about 5 % of uncertainty, and the two readings differ by about two of those. The trip point sigma at 50 uA meets its goal of 2.3 % on 200 samples. Its shares are the mirror's 2.14 % and the comparator's 0.40 % (2.02 mV over the 0.5 V drop). At a 10 uA threshold the mirror's share is 7.59 % and the comparator's 2.41 % (2.41 mV over a 0.1 V drop), and no goal is set there. The crossing corners that the specification's ranges allow were run again on commit 392c167 and are recorded in doc/crossings.rst. Every row held there except transfer_error_100u, which reads -2.15 % with slow transistors at 1.62 V, 125 C and low passives, and the Mc margin falls to 3.3 mV with fast transistors, high passives and 125 C. Both come from the VCAS offset, which follows the resistor corner. The case is listed in signoff/pending. The comparator current stays at 57 uA or less at every crossing.
 
 ## 2. Pins
 
@@ -69,7 +73,7 @@ The channel's pins are listed below. The cell hm_channel brings OUT and SNS out 
 | OUT | output | core output current, into SNS |
 | SNS | output | resistor node, VDD - R x Iout |
 
-The threshold range covers sense currents of 5 to 100 uA at every corner. At 100 uA a signoff sim run of the dc bench at the five corners gives errors from -3.0 % (ff_hot) to +0.6 % (ss_cold), so the core stays in compliance at 1.62 V with the resistor at its high corner. At 5 uA, where no row runs, the error spreads from -26 % (ss_cold) to +53 % (ff_hot), because Mb2 enters weak inversion.
+The threshold range covers sense currents of 5 to 100 uA at every corner. The transfer is a straight line whose slope follows temperature about a pivot near 39 uA, where Mb2 reaches the current density of Mb1, so the untrimmed error grows towards both ends of the range. The own rows hold it within 10 % at 5 uA, 5 % at 10 uA and 2 % at 100 uA at every corner (section 1).
 
 ## 3. Running it
 
@@ -94,6 +98,7 @@ The targets are listed below.
 | make bench B=dc C=ss | one bench at one corner through signoff sim |
 | make test | pytest, then `signoff run` on signoff/hm_core.toml and signoff/hunmira.toml |
 | make mismatch | 200 mismatch samples of the dc bench at tt, outside CI |
+| make trip | 200 mismatch samples of the main bench (50 uA) and of its 10 uA twin main_low at tt, outside CI |
 | make crossings | the shortest bench of each block at the crossing corners of bench/crossings.toml, outside CI |
 | make model C=ff | the model bench at one corner through signoff sim, its parameter table under build/model/ff |
 | make distortion C=tt | transistor THD of the 40 uA plus 35 uA, 1 MHz sine at one corner, for comparison with the model's, outside CI |
@@ -112,17 +117,17 @@ The model in hunmira/model.py runs as the model bench and describes the channel'
 | Comparator delay against overdrive | hm_comp alone, steps of 5 to 400 mV about VTH = VDD - 0.5 V |
 | Output current noise | .noise at 50 uA, read through a 1 Ohm current-controlled source on the probe |
 
-A nodal solve of these values, with the source's 100 kOhm and 0.5 pF added once, gives the poles, zeros and -3 dB bandwidth. The same command runs an AC analysis of the whole channel on transistors and prints both bandwidths and their difference, which the model_bandwidth row holds to 15 %. Nothing in the model is taken from that AC response. The channel's delay is predicted from the network at 50 uA, the transfer curve and the comparator table, and printed beside a run of the delay bench's own deck. Distortion comes from the sampled curve and a lag that follows the current, set by the group delay of the network at each of the eleven currents. At 1 MHz that lag, not the curve, gives most of the distortion (doc/failures.rst, note 17). make distortion gives 0.462 % at tt and 0.464 % at ff_hot on the transistors, against 0.467 % and 0.464 % from the model (scratch runs of the model bench). The noise figures are .noise estimates. The kit's res_high_po makes no thermal noise in ngspice, so the 10 kOhm stage's 4kT/R is added by hand. All errors are untrimmed.
+A nodal solve of these values, with the source's 100 kOhm and 0.5 pF added once, gives the poles, zeros and -3 dB bandwidth. The same command runs an AC analysis of the whole channel on transistors and prints both bandwidths and their difference, which the model_bandwidth row holds to 15 %. Nothing in the model is taken from that AC response. The channel's delay is predicted from the network at 50 uA, the transfer curve and the comparator table, and printed beside a run of the delay bench's own deck. Distortion comes from the sampled curve and a lag that follows the current, set by the group delay of the network at each of the eleven currents. At 1 MHz that lag, not the curve, gives most of the distortion (doc/failures.rst, note 17). make distortion gives 0.661 % at tt and 1.237 % at ff_hot on the transistors, against 0.652 % and 1.214 % from the model bench of the sign-off run. The noise figures are .noise estimates. The kit's res_high_po makes no thermal noise in ngspice, so the 10 kOhm stage's 4kT/R is added by hand. All errors are untrimmed.
 
-A route load written in picofarads in the bias generator is planted as the model's fault. It puts 10 pF on G, and the own row model_bandwidth_predicted, which holds the model's bandwidth to 50 MHz, must catch it. The fault runs of the CI sign-off run (commit 386e143) give the figures below, in MHz and %, beside those of the same run without the fault. The model still follows the transistors with the fault in place.
+A route load written in picofarads in hm_routes is planted as the model's fault. It puts 10 pF on G, and the own row model_bandwidth_predicted, which holds the model's bandwidth to 50 MHz, must catch it. The fault runs of the sign-off run of commit 38f2aae give the figures below, in MHz and %, beside those of the same run without the fault. The model still follows the transistors with the fault in place.
 
 | Corner | Model | Transistors | bw_error_pct | Model, fault | Transistors, fault | bw_error_pct, fault |
 |---|---|---|---|---|---|---|
-| tt | 101.7 | 102.2 | 0.42 | 8.124 | 8.088 | 0.449 |
-| ss | 82.8 | 83.25 | 0.54 | 6.587 | 6.562 | 0.369 |
-| ss_cold | 108.4 | 108.9 | 0.488 | 9.591 | 9.546 | 0.477 |
-| ff | 120.1 | 120.6 | 0.373 | 9.783 | 9.732 | 0.522 |
-| ff_hot | 90 | 90.3 | 0.328 | 6.722 | 6.696 | 0.39 |
+| tt | 115.1 | 117.8 | 2.33 | 10.40 | 10.37 | 0.315 |
+| ss | 93.19 | 95.21 | 2.13 | 8.461 | 8.440 | 0.250 |
+| ss_cold | 121.1 | 124.5 | 2.73 | 12.23 | 12.19 | 0.289 |
+| ff | 137.6 | 141.2 | 2.52 | 12.48 | 12.43 | 0.378 |
+| ff_hot | 104.2 | 106.0 | 1.73 | 8.665 | 8.641 | 0.278 |
 
 ## 6. Layout
 

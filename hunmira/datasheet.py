@@ -705,9 +705,9 @@ def document(config, info, result_lines, models, mismatch, pending, plots):
     text += title("Transfer error", "-", "5.1")
     text += [
         "The transfer error (Iout - Iin)/Iin is plotted against the input current at every corner from",
-        "the model bench's static sweep. The transfer is a straight line whose slope follows temperature",
-        "and pivots near 50 uA, where Ib2 nulls the offset, so the slope error appears as an offset",
-        "current at the bottom of the range and as a gain error at the top. The errors are untrimmed.",
+        "the model bench's static sweep. Above about 15 uA the error follows the slope of the transfer,",
+        "which moves with temperature about a pivot near 39 uA, where Mb2 reaches the current density of",
+        "Mb1. Below about 15 uA the error turns down at every corner. The errors are untrimmed.",
         "",
     ]
     text += figure(plots["transfer"], f"Transfer error against input current, one curve a corner ({short}).")

@@ -2,7 +2,7 @@
 
 Hunmira is a current-sense channel for the peak-current-mode controller of a buck converter on SKY130. A sense current of 5 to 100 uA enters IN and is copied by a triode-region current mirror into a 10 kOhm res_high_po resistor from VDD. A two-stage continuous-time comparator raises COMP while the resistor voltage SNS is below the threshold VTH. The mirror holds IN below 200 mV at 100 uA and passes 50 MHz of small-signal bandwidth at every corner.
 
-The mirror devices MM1 and MM2 both work in triode. A diode-connected level shifter Mb1, biased by the constant Ib1, holds IN one gate-source voltage below the mirror gate G. On the output side the shifter Mb2 conducts the output current as a common-gate device, and Ib2 into its source node X2 cancels the offset of the input side. The output side is a scaled replica of the input side at 39 uA, where Mb2 reaches Mb1's current density (MM2 is 8/6 of MM1), so the cancellation holds over process and temperature. The shifters run near weak inversion, which keeps the slope of the transfer within about 3 % over the corners and holds the untrimmed error within 10 % down to 5 uA. A cascode Mc, whose gate VCAS follows a replica of G, keeps the swing of OUT off Mb2. While EN is low a switch in hm_bias holds IN near VSS, and a diode-connected limiter holds IN below 1.2 V while the core comes up after EN rises.
+The mirror devices MM1 and MM2 both work in triode. A diode-connected level shifter Mb1, biased by the constant Ib1, holds IN one gate-source voltage below the mirror gate G. On the output side the shifter Mb2 conducts the output current as a common-gate device, and Ib2 into its source node X2 cancels the offset of the input side. The output side is a scaled replica of the input side at 39 uA, where Mb2 reaches Mb1's current density (MM2 is 8/6 of MM1), so the cancellation holds over process and temperature. The shifters run near weak inversion, which keeps the slope of the transfer within about 3 % over the corners (0.977 at ff_hot to 1.010 at ss_cold, a straight-line fit to the model bench's sweeps in scratch run model_t8 of failure note 20) and holds the untrimmed error within 10 % down to 5 uA (section 1). A cascode Mc, whose gate VCAS follows a replica of G, keeps the swing of OUT off Mb2. While EN is low a switch in hm_bias holds IN near VSS, and a diode-connected limiter holds IN below 1.2 V while the core comes up after EN rises.
 
 ```
           VDD ──────────────┬──────────────────────────┐
@@ -43,7 +43,7 @@ From the sign-off run (make signoff) of commit 38f2aae in the development checko
 
 The drawn core has a configuration of its own, signoff/hm_core.toml, which ended SIGNOFF PASS in the same run (commit 38f2aae): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match of 29 devices and 6 ports, and the core_bandwidth row met with 102.7 MHz at ss (126.4 MHz at tt), with hm_core extracted between schematic hm_bias and hm_iv. The cell is 37.66 by 22.17 um, and Magic extracts 93.8 fF of wiring (hm_core.wiring_fF), with 1.2 aF from OUT to G and no capacitor from OUT to IN.
 
-Every own row of signoff/hunmira.toml was met in that run, which ended SIGNOFF PASS. The own rows on the untrimmed transfer error hold at every corner: -5.73 % (ss_cold) at 5 uA against 10 %, -1.71 % (ss_cold) at 10 uA against 5 %, and -1.88 % (ff_hot) at 100 uA against 2 %. The tightest own figures are delay_low_threshold at 14.71 ns (ff_hot) against 15 ns, a margin of 17.4 mV on Mc at ss with OUT held at 0.5 V, and 55.0 uA of comparator current at tt against 60 uA. That row counts the comparator alone, and the power row counts the 10 uA NBIAS reference with the rest of the channel. The distortion stretch row, which gates nothing, is missed at every corner (0.506 % at ff to 1.214 % at ff_hot from the model) since the shifters moved to L=0.4, and make distortion gives 0.509 % to 1.237 % on the transistors, so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same run, the others from the runs named. The comparator changed after commit 606d00b, and it comes after the core and the bias cell in the netlist, so their mismatch draws are the same in both.
+Every own row of signoff/hunmira.toml was met in that run, which ended SIGNOFF PASS. The own rows on the untrimmed transfer error hold at every corner: -5.73 % (ss_cold) at 5 uA against 10 %, -1.71 % (ss_cold) at 10 uA against 5 %, and -1.88 % (ff_hot) at 100 uA against 2 %. The tightest own figures are delay_low_threshold at 14.71 ns (ff_hot) against 15 ns, a margin of 17.4 mV on Mc at ss with OUT held at 0.5 V, and 55.0 uA of comparator current at tt against 60 uA. That row counts the comparator alone, and the power row counts the 10 uA NBIAS reference with the rest of the channel. The distortion stretch row, which gates nothing, is missed at every corner (0.506 % at ff to 1.214 % at ff_hot from the model) since the shifters moved to L=0.4, and make distortion gives 0.509 % to 1.237 % on the transistors, so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same run, the others from the runs named. The comparator changed after commit 606d00b, but the first 30 samples of the dc bench in that make mismatch run equal those of the sign-off run of commit 38f2aae sample by sample, so the core's and the bias cell's draws did not move.
 
 | Figure | Value | Run |
 |---|---|---|

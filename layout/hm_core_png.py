@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from hm_core import LAYER  # noqa: E402
+from sky130 import LAYER  # noqa: E402
 
 GDS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/hm_core.gds")
 PNG = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/hm_core.png")

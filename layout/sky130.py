@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# sky130.py: layers, rules and drawing steps of the leaf scripts
+# ----------------------------------------------------------------------------
+
+import math
+
+import gdstk
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+# GDS layer and datatype, from $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
+LAYER = {
+    "nwell":    (64, 20),
+    "diff":     (65, 20),
+    "tap":      (65, 44),
+    "nsdm":     (93, 44),
+    "psdm":     (94, 20),
+    "lvtn":     (125, 44),
+    "hvtp":     (78, 44),
+    "poly":     (66, 20),
+    "poly_res": (66, 13),
+    "rpm":      (86, 20),
+    "licon":    (66, 44),
+    "npc":      (95, 20),
+    "li":       (67, 20),
+    "mcon":     (67, 44),
+    "met1":     (68, 20),
+    "via":      (68, 44),
+    "met2":     (69, 20),
+    "via2":     (69, 44),
+    "met3":     (70, 20),
+    "capm":     (89, 44),
+    "via3":     (70, 44),
+    "met4":     (71, 20),
+    "boundary": (235, 4),
+}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# ----------------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------------
+
+# Minimum values in um, from the drc section of
+# $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+DIFF_SPACE      = 0.27    # diff/tap.3
+POLY_SPACE      = 0.21    # poly.2
+POLY_ENDCAP     = 0.13    # poly.8
+CONT            = 0.17    # licon.1, mcon.1
+LICON_SPACE     = 0.17    # licon.2
+LICON_GATE      = 0.055   # licon.11
+DIFF_LICON      = 0.06    # licon.5c
+POLY_LICON      = 0.08    # licon.8a
+POLY_LICON_SIDE = 0.05    # licon.8
+PC_DIFF         = 0.19    # licon.14
+TAP_LICON       = 0.12    # licon.7
+NPC_LICON       = 0.10    # NPC grown around poly contacts
+LI_LICON        = 0.08    # li.5
+LI_SPACE        = 0.17    # li.3
+MCON_SPACE      = 0.19    # mcon.2
+M1_MCON         = 0.06    # met1.5
+VIA             = 0.15    # via.1a
+VIA_END         = 0.085   # via.5a, met2.5
+VIA_SIDE        = 0.055   # via.4a, met2.4
+METAL_SPACE     = 0.14    # met1.2, met2.2
+IMPLANT         = 0.125   # nsdm and psdm enclosure of diffusion
+
+GRID = 0.005
+STRIP = VIA + 2 * VIA_SIDE            # metal1 strap over a contact column
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def ceil_to(value, step):
+    return snap(math.ceil(value / step - 1e-9) * step)
+
+
+def spread(start, stop, size, step):
+    """Centres of contacts of one size, as many as fit from start to stop, centred."""
+    count = max(1, int((stop - start - size) // step) + 1)
+    first = snap((start + stop) / 2 - (count - 1) * step / 2)
+    return [snap(first + index * step) for index in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        layer, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y, x0, y0, x1, y1):
+        number, datatype = PIN[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=number, datatype=datatype))
+        number, texttype = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+    def column(self, x, y0, y1, reach=None):
+        """Diffusion contacts from y0 to y1, li and metal1 over them."""
+        licons = spread(y0 + DIFF_LICON, y1 - DIFF_LICON, CONT, CONT + LICON_SPACE)
+        for y in licons:
+            self.square("licon", x, y, CONT)
+        bottom = licons[0] - CONT / 2 - LI_LICON
+        top = licons[-1] + CONT / 2 + LI_LICON
+        self.rect("li", x - CONT / 2, bottom, x + CONT / 2, top)
+        mcons = spread(bottom, top, CONT, CONT + MCON_SPACE)
+        for y in mcons:
+            self.square("mcon", x, y, CONT)
+        low, high = mcons[0] - CONT / 2 - M1_MCON, mcons[-1] + CONT / 2 + M1_MCON
+        if reach is not None:
+            low, high = min(low, reach), max(high, reach)
+        self.rect("met1", x - STRIP / 2, low, x + STRIP / 2, high)
+
+    def via(self, x, y):
+        """Via on a vertical metal1 strap under a horizontal metal2 bus."""
+        self.square("via", x, y, VIA)
+        self.rect("met1", x - STRIP / 2, y - VIA / 2 - VIA_END, x + STRIP / 2, y + VIA / 2 + VIA_END)
+
+    def poly_contacts(self, x, y, width):
+        """Gate contacts across a gate of the given length; returns their half span."""
+        inset = width / 2 - POLY_LICON_SIDE
+        centres = spread(x - inset, x + inset, CONT, CONT + LICON_SPACE)
+        for centre in centres:
+            self.square("licon", centre, y, CONT)
+        return (centres[-1] - centres[0]) / 2 + CONT / 2
+
+    def npc(self, x0, x1, y):
+        self.rect("npc", x0 - NPC_LICON, y - CONT / 2 - NPC_LICON,
+                  x1 + NPC_LICON, y + CONT / 2 + NPC_LICON)

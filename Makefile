@@ -9,7 +9,8 @@ VENV   := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/hunmira.toml
-CORE   := signoff/hm_core.toml
+LEAVES := hm_core hm_iv hm_comp hm_bias
+DRAWN  := $(LEAVES:%=signoff/%.toml)
 RUN    := build/signoff/hunmira
 B ?= main
 C ?= tt
@@ -34,12 +35,12 @@ bench: build/packages.stamp layout
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
 signoff: layout
-	signoff run $(CORE)
-	signoff run $(CONFIG)
+	for config in $(DRAWN) $(CONFIG); do signoff run $$config || exit 1; done
 
-# 200 mismatch samples of the transmission error at tt, outside CI
+# 200 mismatch samples of the transmission error and the comparator offset
+# at tt, outside CI
 mismatch: build/packages.stamp layout
-	signoff sim $(CONFIG) dc --corner tt --samples 200 -j $(JOBS) --out build/mismatch
+	signoff sim $(CONFIG) dc comp_offset --corner tt --samples 200 -j $(JOBS) --out build/mismatch
 
 # 200 mismatch samples of the trip point at 50 and 10 uA at tt, outside CI
 trip: build/packages.stamp layout
@@ -53,12 +54,13 @@ crossings: build/packages.stamp layout
 
 test: build/packages.stamp layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CORE)
-	signoff run $(CONFIG)
+	for config in $(DRAWN) $(CONFIG); do signoff run $$config || exit 1; done
 
+# every leaf drawn from its schematic, extracted and matched
 layout: build/packages.stamp
-	$(PYTHON) layout/hm_core.py
-	signoff extract $(CORE) hm_core
+	for leaf in $(LEAVES); do \
+	  $(PYTHON) layout/$$leaf.py && signoff extract signoff/$$leaf.toml $$leaf || exit 1; \
+	done
 
 # model parameters at one corner, the table under build/model/$(C)
 model: build/packages.stamp layout
@@ -69,8 +71,9 @@ model: build/packages.stamp layout
 distortion: build/packages.stamp layout
 	signoff sim bench/distortion.toml distortion --corner $(C) --out build/distortion/$(C)
 
-# doc/datasheet.rst and its plots from the sign-off run in $(RUN), which is
-# made first, with the layout it needs, only when it left no report.json
+# doc/datasheet.rst, its plots and the leaf pictures from the sign-off runs
+# under build/signoff; the channel's run is made first, with the layout it
+# needs, only when it left no report.json
 ifeq ($(wildcard $(RUN)/report.json),)
 datasheet: layout
 endif
@@ -80,4 +83,5 @@ datasheet: build/packages.stamp
 	else \
 	  signoff run $(CONFIG) --out $(RUN); \
 	fi
+	for leaf in $(LEAVES); do $(PYTHON) layout/picture.py $$leaf || exit 1; done
 	$(PYTHON) -m hunmira.datasheet --run $(RUN) --config $(CONFIG)

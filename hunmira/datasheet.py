@@ -20,6 +20,7 @@ import numpy as np
 from hunmira import model, results, spice
 
 TRIP_CORNER = "ss"
+LEAVES      = ("hm_core", "hm_iv", "hm_comp", "hm_bias")
 WATCHED     = ("ip", "bench", "hunmira", "signoff")
 MODEL_BENCH = "model"
 
@@ -619,7 +620,7 @@ PINS = [
 ]
 
 
-def document(config, info, result_lines, models, mismatch, pending, plots):
+def document(config, info, result_lines, models, mismatch, pending, plots, leaves):
     corners = config.corners
     names = [corner.name for corner in corners]
     vdd = [corner.vdd for corner in corners]
@@ -735,11 +736,15 @@ def document(config, info, result_lines, models, mismatch, pending, plots):
     text += figure(plots["trip"], f"Input and output current, SNS, VTH and COMP at {TRIP_CORNER} ({short}).")
     text += title("Layout", "-", "5.4")
     text += [
-        "The drawn core hm_core is shown below. The picture is drawn from the GDS by",
-        "layout/hm_core_png.py and is not part of the sign-off run.",
+        "Every leaf is drawn by its own script under layout/ and signed off alone by its own",
+        "configuration, which runs DRC in KLayout's deck and Magic's rules, LVS and a capacitance-only",
+        "extraction. The sizes and wiring capacitances below come from those runs, and the pictures are",
+        "drawn from the GDS by layout/picture.py, outside the sign-off run.",
         "",
     ]
-    text += figure(plots["layout"], "Layout of hm_core.")
+    text += table(["Cell", "Size (um)", "Area (um2)", "Wiring (fF)", "Leaf sign-off"], leaf_rows(leaves))
+    for leaf in leaves:
+        text += figure(f"{leaf.name}.png", f"Layout of {leaf.name}.")
 
     text += title("Model parameters", "=", 6)
     text += [
@@ -775,6 +780,48 @@ def document(config, info, result_lines, models, mismatch, pending, plots):
     return "\n".join(text).rstrip() + "\n"
 
 
+@dataclass
+class Leaf:
+    name: str
+    width: float
+    height: float
+    area: float
+    wiring: float
+    verdict: str
+
+
+def read_leaves(runs, layouts, names=LEAVES):
+    """Size, area and wiring of each drawn leaf from its own sign-off run."""
+    import gdstk
+
+    leaves = []
+    for name in names:
+        report = Path(runs) / name / "report.json"
+        gds = Path(layouts) / f"{name}.gds"
+        if not report.is_file():
+            raise DatasheetError(f"no sign-off run of {name} at {report}: run make signoff")
+        if not gds.is_file():
+            raise DatasheetError(f"no layout of {name} at {gds}: run make layout")
+        try:
+            data = json.loads(report.read_text())
+            figures = data["figures"]
+            area, wiring = figures[f"{name}.area_um2"], figures[f"{name}.wiring_fF"]
+            verdict = data["verdict"]
+        except (json.JSONDecodeError, KeyError) as error:
+            raise DatasheetError(f"{report}: no verdict, area or wiring figure ({error})") from None
+        cell = next((top for top in gdstk.read_gds(gds).top_level() if top.name == name), None)
+        if cell is None:
+            raise DatasheetError(f"{gds} has no top cell {name}")
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        leaves.append(Leaf(name, x1 - x0, y1 - y0, float(area), float(wiring), f"SIGNOFF {verdict}"))
+    return leaves
+
+
+def leaf_rows(leaves):
+    return [[leaf.name, f"{leaf.width:.2f} x {leaf.height:.2f}", f"{leaf.area:.0f}",
+             f"{leaf.wiring:.1f}", leaf.verdict] for leaf in leaves]
+
+
 def read_pending(path):
     path = Path(path)
     if not path.is_file():
@@ -794,14 +841,16 @@ def read_pending(path):
 # Build
 # ----------------------------------------------------------------------------
 
-def build(run, config_path, doc, readme, pending_path, command):
+def build(run, config_path, doc, readme, pending_path, command, leaf_runs="build/signoff",
+          layouts="build/layout"):
     run, doc = Path(run), Path(doc)
     if not run.is_dir():
         raise DatasheetError(f"no sign-off run at {run}")
     config = read_config(config_path)
-    layout = doc / "hm_core.png"
-    if not layout.is_file():
-        raise DatasheetError(f"no layout picture at {layout}")
+    leaves = read_leaves(leaf_runs, layouts)
+    for leaf in leaves:
+        if not (doc / f"{leaf.name}.png").is_file():
+            raise DatasheetError(f"no layout picture at {doc / leaf.name}.png")
 
     # every input is read before anything is written
     values = read_values(run)
@@ -817,8 +866,8 @@ def build(run, config_path, doc, readme, pending_path, command):
     info = describe_run(run, command)
 
     plots = {"transfer": "datasheet_transfer.png", "response": "datasheet_response.png",
-             "trip": "datasheet_trip.png", "layout": layout.name}
-    text = document(config, info, result_lines, models, mismatch, pending, plots)
+             "trip": "datasheet_trip.png"}
+    text = document(config, info, result_lines, models, mismatch, pending, plots, leaves)
     doc.mkdir(parents=True, exist_ok=True)
     stamp = f"Hunmira, {run_name(info)}"
     plot_transfer(models, config.corners, doc / plots["transfer"], stamp)

@@ -5,6 +5,7 @@
 import json
 from pathlib import Path
 
+import gdstk
 import numpy as np
 import pytest
 
@@ -137,8 +138,22 @@ def make_run(tmp_path, values=VALUES):
         "| Transmission error sigma at 50 uA | 2.11 % | 200 samples, make mismatch |\n")
     (tmp_path / "pending").write_text("hunmira:spec:comparator_offset_sigma_low   3.04 mV against 5 mV\n")
     (tmp_path / "doc").mkdir()
-    (tmp_path / "doc" / "hm_core.png").write_bytes(b"png")
+    for index, leaf in enumerate(datasheet.LEAVES):
+        (tmp_path / "doc" / f"{leaf}.png").write_bytes(b"png")
+        write_leaf(tmp_path, leaf, width=10.0 + index, height=5.0)
     return run, config
+
+
+def write_leaf(tmp_path, name, width, height, figures=None):
+    folder = tmp_path / "leaves" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    if figures is None:
+        figures = {f"{name}.area_um2": width * height, f"{name}.wiring_fF": 12.5}
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": figures}))
+    library = gdstk.Library()
+    library.new_cell(name).add(gdstk.rectangle((1, 2), (1 + width, 2 + height)))
+    (tmp_path / "layouts").mkdir(exist_ok=True)
+    library.write_gds(tmp_path / "layouts" / f"{name}.gds")
 
 
 def rows_of(tmp_path, values=VALUES):
@@ -299,7 +314,27 @@ def test_source_points():
 
 def build(tmp_path, run, config):
     return datasheet.build(run, config, tmp_path / "doc", tmp_path / "README.md", tmp_path / "pending",
-                           f"signoff run {config}")
+                           f"signoff run {config}", tmp_path / "leaves", tmp_path / "layouts")
+
+
+def test_leaf_sizes_from_their_runs(tmp_path):
+    make_run(tmp_path)
+    leaves = datasheet.read_leaves(tmp_path / "leaves", tmp_path / "layouts")
+    assert [leaf.name for leaf in leaves] == list(datasheet.LEAVES)
+    assert datasheet.leaf_rows(leaves)[1] == ["hm_iv", "11.00 x 5.00", "55", "12.5", "SIGNOFF PASS"]
+
+
+@pytest.mark.parametrize("damage", ["report", "wiring", "gds"])
+def test_leaf_without_its_run_fails(tmp_path, damage):
+    make_run(tmp_path)
+    if damage == "report":
+        (tmp_path / "leaves" / "hm_comp" / "report.json").unlink()
+    elif damage == "wiring":
+        write_leaf(tmp_path, "hm_comp", 10.0, 5.0, figures={"hm_comp.area_um2": 50.0})
+    else:
+        (tmp_path / "layouts" / "hm_comp.gds").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_leaves(tmp_path / "leaves", tmp_path / "layouts")
 
 
 def test_build_writes_document(tmp_path, monkeypatch):
@@ -312,6 +347,7 @@ def test_build_writes_document(tmp_path, monkeypatch):
     assert "verdict SIGNOFF OPEN" in text.splitlines()[1]
     assert "hunmira:spec:comparator_offset_sigma_low" in text
     assert "1.857 (sigma of 30 samples)" in text
+    assert ".. figure:: hm_bias.png" in text
     for name in ("transfer", "response", "trip"):
         size = (tmp_path / "doc" / f"datasheet_{name}.png").stat().st_size
         assert 0 < size < 100_000

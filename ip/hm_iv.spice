@@ -12,10 +12,4 @@ XR2 n1  n2  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
 XR3 n2  n3  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
 XR4 n3  SNS VDD sky130_fd_pr__res_high_po_1p41 l=9.65
 
-* estimated wire loads
-CWN1 n1  VDD 2f
-CWN2 n2  VDD 2f
-CWN3 n3  VDD 2f
-CWSN SNS VDD 5f
-
 .ends hm_iv

@@ -143,3 +143,51 @@ class Drawing:
     def npc(self, x0, x1, y):
         self.rect("npc", x0 - NPC_LICON, y - CONT / 2 - NPC_LICON,
                   x1 + NPC_LICON, y + CONT / 2 + NPC_LICON)
+
+
+# ----------------------------------------------------------------------------
+# Precision poly resistor
+# ----------------------------------------------------------------------------
+
+# res_high_po rules in um, from the drc and cifoutput sections of
+# $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+RES_SLOT_WIDTH  = 0.19    # licon.1b
+RES_SLOT_LENGTH = 2.00    # licon.1c
+RES_SLOT_SPACE  = 0.52    # slot pitch less width, as Magic writes them
+RES_SLOT_BORDER = 0.08    # poly beyond a slot
+RES_SPACE       = 0.48    # poly.9, also the kit's own array spacing
+RES_PSDM        = 0.11    # psdm around the poly
+RES_NPC         = 0.095   # npc around the poly
+RES_RPM         = 0.20    # rpm.3
+RES_NTAP        = 0.525   # rpm.3 + rpm.6 + nsd.5a
+NWELL_TAP       = 0.18    # nwell around an n-tap
+RES_HEAD = RES_SLOT_LENGTH + RES_SLOT_BORDER
+
+
+def poly_resistor(d, x0, y0, width, length):
+    """One straight res_high_po stripe, body from y0 up; returns the two heads.
+
+    The POLYRES marker runs one slot border into each head, as Magic writes
+    it, so the marker's length is the l that Magic extracts.
+    """
+    y1 = y0 + length
+    d.rect("poly", x0, y0 - RES_HEAD, x0 + width, y1 + RES_HEAD)
+    d.rect("poly_res", x0, y0, x0 + width, y1)
+    count = max(1, int((width - 2 * RES_SLOT_BORDER + RES_SLOT_SPACE)
+                       // (RES_SLOT_WIDTH + RES_SLOT_SPACE)))
+    pitch = RES_SLOT_WIDTH + RES_SLOT_SPACE
+    first = snap(x0 + width / 2 - (count - 1) * pitch / 2)
+    heads = []
+    for bottom, top, slot0 in ((y0 - RES_HEAD, y0 + RES_SLOT_BORDER, y0 - RES_SLOT_LENGTH),
+                               (y1 - RES_SLOT_BORDER, y1 + RES_HEAD, y1)):
+        for index in range(count):
+            x = snap(first + index * pitch)
+            d.rect("licon", x - RES_SLOT_WIDTH / 2, slot0,
+                   x + RES_SLOT_WIDTH / 2, slot0 + RES_SLOT_LENGTH)
+        d.rect("li", x0, bottom, x0 + width, top)
+        d.rect("met1", x0, bottom, x0 + width, top)
+        for x in spread(x0 + M1_MCON, x0 + width - M1_MCON, CONT, CONT + MCON_SPACE):
+            for y in spread(bottom + M1_MCON, top - M1_MCON, CONT, CONT + MCON_SPACE):
+                d.square("mcon", x, y, CONT)
+        heads.append((snap(x0), snap(bottom), snap(x0 + width), snap(top)))
+    return heads

@@ -1,0 +1,246 @@
+# ----------------------------------------------------------------------------
+# hm_iv.py: draws the sense resistor from its schematic
+# ----------------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sky130 import (CONT, IMPLANT, LICON_SPACE, MCON_SPACE, NWELL_TAP, RES_HEAD,  # noqa: E402
+                    RES_NPC, RES_NTAP, RES_PSDM, RES_RPM, RES_SPACE, TAP_LICON, VIA,
+                    VIA_END, Drawing, poly_resistor, snap, spread)
+
+SCHEMATIC = Path("ip/hm_iv.spice")
+OUTPUT = Path("build/layout/hm_iv.gds")
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+# Segments side by side, left to right; "-" is an end dummy
+ROW = "-AAAA-"
+
+# each letter is one series string, from its first net to its last
+STRINGS = {"A": ("VDD", "SNS")}
+
+# widths that the kit's Magic extracts under each name
+MODEL_WIDTH = {
+    "sky130_fd_pr__res_high_po_0p35": 0.35,
+    "sky130_fd_pr__res_high_po_0p69": 0.69,
+    "sky130_fd_pr__res_high_po_1p41": 1.41,
+    "sky130_fd_pr__res_high_po_2p85": 2.85,
+    "sky130_fd_pr__res_high_po_5p73": 5.73,
+}
+
+SUPPLY = "VDD"
+RING = CONT + 2 * TAP_LICON           # n-tap ring width
+BUS = 0.30                            # metal2 exit width
+PIN = 0.60                            # pin shape length
+
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+def read_schematic(path):
+    params = {}
+    segments = []
+    sizes = set()
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].strip()
+        match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)$", line)
+        if match:
+            params[match.group(1)] = float(match.group(2))
+            continue
+        if not line or line[0] in "*." or line.startswith("+"):
+            continue
+        fields = line.split()
+        name = fields[0]
+        if not name.upper().startswith("X") or len(fields) < 5:
+            sys.exit(f"hm_iv.py: cannot place {name}")
+        first, second, body, model = fields[1:5]
+        if model not in MODEL_WIDTH:
+            sys.exit(f"hm_iv.py: {name} is a {model}, not a res_high_po of a fixed width")
+        if body != SUPPLY:
+            sys.exit(f"hm_iv.py: {name} has its body on {body}, but the n-well is on {SUPPLY}")
+        values = dict(field.split("=", 1) for field in fields[5:])
+        if set(values) != {"l"}:
+            sys.exit(f"hm_iv.py: {name} has parameters other than l")
+        sizes.add((MODEL_WIDTH[model], resolve(values["l"], params)))
+        segments.append((name, first, second))
+    if len(sizes) != 1:
+        sys.exit(f"hm_iv.py: segments of one row need one width and one length, not {sizes}")
+    return segments, sizes.pop()
+
+
+def resolve(text, params):
+    text = text.strip("{}")
+    return params[text] if text in params else float(text)
+
+
+def chain(segments, start, stop):
+    """Segments of one string in order, each as (name, entry net, exit net)."""
+    left = list(segments)
+    ordered = []
+    net = start
+    while net != stop:
+        found = [segment for segment in left if net in segment[1:]]
+        if len(found) != 1:
+            sys.exit(f"hm_iv.py: {len(found)} segments on {net}, the string from "
+                     f"{start} to {stop} must be a plain series")
+        name, first, second = found[0]
+        left.remove(found[0])
+        following = second if first == net else first
+        ordered.append((name, net, following))
+        net = following
+    return ordered, left
+
+
+def assign(pattern, segments):
+    """Slots left to right, each a (name, top net, bottom net) or a dummy."""
+    strings = {}
+    left = segments
+    for letter, (start, stop) in STRINGS.items():
+        strings[letter], left = chain(left, start, stop)
+    if left:
+        sys.exit(f"hm_iv.py: {' '.join(name for name, _, _ in left)} in no string")
+    slots = []
+    placed = {letter: 0 for letter in strings}
+    for letter in pattern:
+        if letter == "-":
+            slots.append((None, SUPPLY, SUPPLY))
+            continue
+        if letter not in strings or placed[letter] == len(strings[letter]):
+            sys.exit(f"hm_iv.py: more {letter} slots in {pattern} than segments")
+        index = placed[letter]
+        placed[letter] += 1
+        name, entry, leave = strings[letter][index]
+        # every string enters at the top, then turns at alternate ends
+        top, bottom = (entry, leave) if index % 2 == 0 else (leave, entry)
+        slots.append((name, top, bottom))
+    for letter, string in strings.items():
+        if placed[letter] != len(string):
+            sys.exit(f"hm_iv.py: {len(string) - placed[letter]} segments of string {letter} "
+                     f"have no slot in {pattern}")
+    return slots
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def draw(slots, width, length):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("hm_iv")
+    d = Drawing(cell)
+
+    pitch = snap(width + RES_SPACE)
+    xs = [index * pitch for index in range(len(slots))]
+    poly = (xs[0], -RES_HEAD, xs[-1] + width, length + RES_HEAD)
+
+    # ring and well outline, inner edges of the ring
+    inner = (poly[0] - RES_NTAP, poly[1] - RES_NTAP, poly[2] + RES_NTAP, poly[3] + RES_NTAP)
+    outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+    well = (outer[0] - NWELL_TAP, outer[1] - NWELL_TAP, outer[2] + NWELL_TAP, outer[3] + NWELL_TAP)
+
+    # stripes, dummies drawn exactly as segments
+    heads = {}
+    for (name, top_net, bottom_net), x0 in zip(slots, xs):
+        bottom, top = poly_resistor(d, x0, 0.0, width, length)
+        heads.setdefault(bottom_net, []).append(("bottom", x0, bottom))
+        heads.setdefault(top_net, []).append(("top", x0, top))
+
+    # series joins in metal1 at alternate ends
+    ports = {}
+    for net, ends in heads.items():
+        if net == SUPPLY:
+            for side, _, (x0, y0, x1, y1) in ends:
+                if side == "top":
+                    d.rect("met1", x0, y1, x1, inner[3] + RING / 2)
+                else:
+                    d.rect("met1", x0, inner[1] - RING / 2, x1, y0)
+        elif len(ends) == 1:
+            ports[net] = ends[0]
+        else:
+            sides = {side for side, _, _ in ends}
+            columns = sorted(x for _, x, _ in ends)
+            between = [x for x in xs if columns[0] < x < columns[-1] and x not in columns]
+            if len(ends) != 2 or len(sides) != 1 or between:
+                sys.exit(f"hm_iv.py: {net} joins heads that are not neighbours at one end")
+            y0, y1 = ends[0][2][1], ends[0][2][3]
+            d.rect("met1", columns[0], y0, columns[-1] + width, y1)
+
+    # port heads leave through the ring on metal2
+    for net, (side, x0, (hx0, hy0, hx1, hy1)) in ports.items():
+        x = (hx0 + hx1) / 2
+        if side == "top":
+            y_via = hy1 - VIA / 2 - VIA_END
+            edge = well[3]
+        else:
+            y_via = hy0 + VIA / 2 + VIA_END
+            edge = well[1]
+        d.square("via", x, y_via, VIA)
+        reach = y_via + (VIA / 2 + VIA_END) * (1 if edge < y_via else -1)
+        d.rect("met2", x - BUS / 2, reach, x + BUS / 2, edge)
+        pin_end = edge - PIN if edge > y_via else edge + PIN
+        d.label("met2", net, x, (edge + pin_end) / 2, x - BUS / 2, pin_end, x + BUS / 2, edge)
+
+    # implants over the whole row
+    d.rect("psdm", poly[0] - RES_PSDM, poly[1] - RES_PSDM, poly[2] + RES_PSDM, poly[3] + RES_PSDM)
+    d.rect("npc", poly[0] - RES_NPC, poly[1] - RES_NPC, poly[2] + RES_NPC, poly[3] + RES_NPC)
+    d.rect("rpm", poly[0] - RES_RPM, poly[1] - RES_RPM, poly[2] + RES_RPM, poly[3] + RES_RPM)
+
+    # n-tap ring in one n-well, the resistor body
+    sides = [
+        (outer[0], outer[1], outer[2], inner[1]),
+        (outer[0], inner[3], outer[2], outer[3]),
+        (outer[0], inner[1], inner[0], inner[3]),
+        (inner[2], inner[1], outer[2], inner[3]),
+    ]
+    for x0, y0, x1, y1 in sides:
+        d.rect("tap", x0, y0, x1, y1)
+        d.rect("nsdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        d.rect("li", x0, y0, x1, y1)
+        d.rect("met1", x0, y0, x1, y1)
+        horizontal = (x1 - x0) > (y1 - y0)
+        if horizontal:
+            ring_contacts(d, (y0 + y1) / 2, x0 + TAP_LICON, x1 - TAP_LICON, horizontal)
+        else:
+            ring_contacts(d, (x0 + x1) / 2, y0 + LICON_SPACE, y1 - LICON_SPACE, horizontal)
+    d.rect("nwell", *well)
+
+    d.label("met1", SUPPLY, outer[0] + RING / 2, outer[1] + RING / 2,
+            outer[0], outer[1], outer[0] + RING, outer[1] + RING)
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    d.rect("boundary", x0, y0, x1, y1)
+    return library, (x0, y0, x1, y1)
+
+
+def ring_contacts(d, along, start, stop, horizontal):
+    for layer, step in (("licon", CONT + LICON_SPACE), ("mcon", CONT + MCON_SPACE)):
+        for position in spread(start, stop, CONT, step):
+            x, y = (position, along) if horizontal else (along, position)
+            d.square(layer, x, y, CONT)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    segments, (width, length) = read_schematic(SCHEMATIC)
+    slots = assign(ROW, segments)
+    library, extent = draw(slots, width, length)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUTPUT)
+    names = " ".join(name[1:] if name else "dummy" for name, _, _ in slots)
+    print(f"row      {names}")
+    print(f"{OUTPUT}: {extent[2] - extent[0]:.2f} x {extent[3] - extent[1]:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

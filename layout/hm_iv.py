@@ -148,7 +148,7 @@ def draw(slots, width, length):
 
     # stripes, dummies drawn exactly as segments
     heads = {}
-    for (name, top_net, bottom_net), x0 in zip(slots, xs):
+    for (_, top_net, bottom_net), x0 in zip(slots, xs):
         bottom, top = poly_resistor(d, x0, 0.0, width, length)
         heads.setdefault(bottom_net, []).append(("bottom", x0, bottom))
         heads.setdefault(top_net, []).append(("top", x0, top))
@@ -174,7 +174,7 @@ def draw(slots, width, length):
             d.rect("met1", columns[0], y0, columns[-1] + width, y1)
 
     # port heads leave through the ring on metal2
-    for net, (side, x0, (hx0, hy0, hx1, hy1)) in ports.items():
+    for net, (side, _, (hx0, hy0, hx1, hy1)) in ports.items():
         x = (hx0 + hx1) / 2
         if side == "top":
             y_via = hy1 - VIA / 2 - VIA_END

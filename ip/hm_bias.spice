@@ -168,25 +168,4 @@ XMREPB     REPG   REPG   REPIN  VSS  sky130_fd_pr__nfet_01v8     w={w_shifter} l
 XROFS      VCAS   REPG   VSS         sky130_fd_pr__res_high_po_0p35 l=58                                                  $ offset, about 290 mV at 5 uA, keeps Mb2 saturated at 100 uA when hot
 XCDEC      VCAS   VSS                sky130_fd_pr__cap_mim_m3_1  w=16    l=16                                             $ holds VCAS against Mc gate coupling
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-CWEN_B     EN_B   VSS  10f
-CWPGATE    PGATE  VSS  20f
-CWLOAD     LOAD   VSS  3f
-CWTAIL     TAIL   VSS  3f
-CWCOPY     COPY   VSS  5f
-CWVCP      VCP    VSS  15f
-CWSCB      SCB    VSS  2f
-CWSREF     SREF   VSS  5f
-CWSIB1     SIB1   VSS  8f
-CWSIB2     SIB2   VSS  12f
-CWSRG      SRG    VSS  3f
-CWSRI      SRI    VSS  3f
-CWREPIN    REPIN  VSS  3f
-CWREPG     REPG   VSS  3f
-CWPROBE    PROBE  VSS  2f
-CWASSIST   ASSIST VSS  2f
-CWASRC     ASRC   VSS  2f
-
 .ends hm_bias

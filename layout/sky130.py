@@ -143,3 +143,73 @@ class Drawing:
     def npc(self, x0, x1, y):
         self.rect("npc", x0 - NPC_LICON, y - CONT / 2 - NPC_LICON,
                   x1 + NPC_LICON, y + CONT / 2 + NPC_LICON)
+
+
+# ----------------------------------------------------------------------------
+# Rules of the upper metals, wells and passives
+# ----------------------------------------------------------------------------
+
+VIA2             = 0.20   # via2.1a
+M3_VIA2          = 0.065  # m3.4
+M3_SPACE         = 0.30   # m3.2
+VIA3             = 0.20   # via3.1a
+VIA3_SPACE       = 0.20   # via3.2
+M4_VIA3          = 0.065  # m4.3
+CAPM_M3          = 0.14   # capm.3
+CAPM_VIA3        = 0.14   # via3 edge to capm edge inside the plate
+LVTN_GATE        = 0.18   # lvtn.4b
+NWELL_DIFF       = 0.18   # difftap.8, difftap.10
+RES_POLY         = 0.35   # width of res_high_po_0p35
+RES_LICON_LENGTH = 2.00   # licon.1c
+RES_LICON_WIDTH  = 0.19   # licon.1b
+RES_POLY_LICON   = 0.08   # poly around a resistor contact
+RES_HEAD         = RES_POLY_LICON + RES_LICON_LENGTH
+RES_MARKER       = 0.20   # rpm.3
+RES_NPC          = 0.095  # rpm.5
+
+
+def poly_resistor(d, x, y, length, reach_low, reach_high):
+    """Straight res_high_po of one contact width from x, body of the given length.
+
+    The poly_res marker runs from contact to contact, so Magic reports the
+    marker's length. Each head is strapped on metal1 up to its reach, with a
+    via to the metal2 there."""
+    heads = (x + RES_HEAD - RES_LICON_LENGTH / 2, x + RES_HEAD + length + RES_LICON_LENGTH / 2)
+    d.rect("poly", x, y - RES_POLY / 2, x + 2 * RES_HEAD + length, y + RES_POLY / 2)
+    d.rect("poly_res", x + RES_HEAD, y - RES_POLY / 2, x + RES_HEAD + length, y + RES_POLY / 2)
+    for centre, reach in zip(heads, (reach_low, reach_high)):
+        half = RES_LICON_LENGTH / 2
+        d.rect("licon", centre - half, y - RES_LICON_WIDTH / 2, centre + half,
+               y + RES_LICON_WIDTH / 2)
+        d.rect("li", centre - half - LI_LICON, y - RES_POLY / 2, centre + half + LI_LICON,
+               y + RES_POLY / 2)
+        mcons = spread(centre - half, centre + half, CONT, CONT + MCON_SPACE)
+        for position in mcons:
+            d.square("mcon", position, y, CONT)
+        d.rect("met1", mcons[0] - CONT / 2 - M1_MCON, y - STRIP / 2 - 0.02,
+               mcons[-1] + CONT / 2 + M1_MCON, y + STRIP / 2 + 0.02)
+        d.rect("met1", centre - STRIP / 2, y, centre + STRIP / 2, reach)
+        d.via(centre, reach)
+
+
+def cap_mim(d, x, y, width, length, tab):
+    """MIM capacitor with its capm corner at (x, y), top plate on metal4.
+
+    The metal3 bottom plate runs out by tab on the left, where a column of
+    via3 takes it up to a metal4 pad. Returns the heights at which metal4
+    can leave the top plate and the bottom plate's pad to the left."""
+    d.rect("capm", x, y, x + width, y + length)
+    d.rect("met3", x - tab - CAPM_M3, y - CAPM_M3, x + width + CAPM_M3, y + length + CAPM_M3)
+    d.rect("met4", x, y, x + width, y + length)
+    step = 4 * VIA3
+    inset = CAPM_VIA3 + 0.36
+    for cx in spread(x + inset, x + width - inset, VIA3, step):
+        for cy in spread(y + inset, y + length - inset, VIA3, step):
+            d.square("via3", cx, cy, VIA3)
+    pad_x = x - tab / 2
+    bottom = y + 1.0
+    for cy in spread(bottom - 0.5, bottom + 0.5, VIA3, VIA3 + VIA3_SPACE):
+        d.square("via3", pad_x, cy, VIA3)
+    d.rect("met4", pad_x - VIA3 / 2 - M4_VIA3 - 0.035, bottom - 0.65,
+           pad_x + VIA3 / 2 + M4_VIA3 + 0.035, bottom + 0.65)
+    return y + length - 1.0, bottom

@@ -3,6 +3,9 @@ hm_bias testbench with the core at 50 uA
 * bias.sp: hm_bias driving hm_core at 50 uA
 * ----------------------------------------------------------------------------
 
+.include ip/hm_core.spice
+.include ip/hm_routes.spice
+
 .param rforce=1T
 
 * Gear integration, because trapezoidal ringing after the EN edge leaves

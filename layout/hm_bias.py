@@ -413,6 +413,10 @@ def draw(ports, devices):
         drain_tracks = track_plan(drain_terms, y, TRACK_PITCH)
         y = max(drain_tracks.values()) + BUS / 2 + CHANNEL_MARGIN
         plans += [gate_tracks, drain_tracks]
+        if row.kind == "nmos" and rows[index + 1].kind == "pmos":
+            # a second p-tap above the tall replica row, for latch-up spacing
+            tap_rows.append(("nmos", y))
+            y += TAP + CHANNEL_MARGIN
     top = y
 
     # resistors
@@ -434,7 +438,7 @@ def draw(ports, devices):
     # transistor rows and their taps
     for index, row in enumerate(rows):
         draw_row(d, row, plans[1 + 2 * index], plans[2 + 2 * index])
-    for (kind, y_tap), row in zip(tap_rows, rows):
+    for kind, y_tap in tap_rows:
         net = "VSS" if kind == "nmos" else "VDD"
         x0 = min(r.left for r in rows) - 0.3
         x1 = rows_right + 0.3

@@ -3,7 +3,14 @@ channel enable testbench
 * enable.sp: start-up after EN rises, and the disabled IN clamp
 * ----------------------------------------------------------------------------
 
-.include bench/fixture.spice
+* The leaves are wired here as in hm_channel, with a 0 V probe between IN
+* and the IN pin of hm_bias, so that the clamp and limiter current is read
+* at the pin and no device inside a drawn cell is named.
+.include ip/hm_bias.spice
+.include ip/hm_core.spice
+.include ip/hm_iv.spice
+.include ip/hm_comp.spice
+.include ip/hm_routes.spice
 
 * The operating points hold EN at en times VDD. The transient starts with
 * EN low and raises it at 100 ns with a 1 ns edge.
@@ -12,13 +19,35 @@ IIN   VDD  IN   {iin}
 VTHS  VTHS 0    {vdd-0.5}
 VENS  VENS 0    dc {en*vdd} pwl(0 0 100n 0 101n {vdd})
 
+* supply and reference
+VDD   VDD  0    {vdd}
+IREF  VDD  IREF 10u
+
+* sense source impedance
+RS    IN   0    100k
+CS    IN   0    0.5p
+
+* threshold and enable drive
+RTH   VTHS VTH  10k
+REN   VENS EN   1k
+
+* leaves, IN pin probe, Iout probe and comparator load
+XBIAS   VDD 0 EN IREF G X2 VCAS NBIAS INB   hm_bias
+VPIN    IN   INB  0
+XCORE   IN OUT G X2 VCAS 0                  hm_core
+XIV     VDD SNS                             hm_iv
+XCOMP   VDD 0 EN VTH SNS NBIAS COMP         hm_comp
+XROUTES IN G X2 SNS 0                       hm_routes
+VPR     SNS  OUT  0
+XLOAD   COMP 0 0 VDD VDD COMPB sky130_fd_sc_hd__inv_2
+
 .control
 * ----------------------------------------------------------------------------
 * Clamp and limiter leakage, enabled at 5 and 100 uA
 * ----------------------------------------------------------------------------
-* The drain junction's reverse current is added to the channel current,
-* because both leave IN through the device. The larger share of the
-* signal is the figure.
+* Only the clamp and the limiter touch the IN pin of hm_bias, so the pin
+* current is their channel and junction leakage together. The larger
+* share of the signal is the figure.
 let clamp_leakage_pct = -1
 foreach current 5e-6 100e-6
   let setting = $current
@@ -26,11 +55,9 @@ foreach current 5e-6 100e-6
   alterparam en=1
   reset
   op
-  if v(xdut.xbias.en_b) < 0.1
-    let clamp = @m.xdut.xbias.xmclamp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xbias.xmclamp.msky130_fd_pr__nfet_01v8[ibd]
-    let limit = @m.xdut.xbias.xmlimit.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xbias.xmlimit.msky130_fd_pr__nfet_01v8[ibd]
-    let share = (clamp + limit)/setting*100
-    let leak_pa = (clamp + limit)*1e12
+  if v(EN) > v(VDD)/2
+    let share = i(VPIN)/setting*100
+    let leak_pa = i(VPIN)*1e12
     echo "leak_{$current}_pa = $&leak_pa"
     set share = $&share
     let clamp_leakage_pct = max($share, $&clamp_leakage_pct)
@@ -48,7 +75,7 @@ alterparam iin=100u
 alterparam en=0
 reset
 op
-if v(xdut.xbias.en_b) > v(VDD)/2
+if v(EN) < v(VDD)/2
   let vin_off_100u_mv = v(IN)*1000
   echo "vin_off_100u_mv = $&vin_off_100u_mv"
 end

@@ -41,14 +41,18 @@ PROBE = "XMPPR"                       # beside the array, past the dummy
 
 # other devices, left to right; rows run from the bottom up
 NMOS_ROWS = [
-    ["XMINVN", "XMOFFREF", "XMOFFNB", "XMOFFVC", "XMOFFG", "XMOFFCP", "XMAIN",
-     "XMAS", "XMASL", "XMNPR", "XMNCB", "XMCLAMP", "XMLIMIT"],
-    ["XMREPB", "XMREPM", "XMREF", "XMCOPY", "XMTAIL", "XMIN1", "XMIN2"],
+    ["XMREPB", "XMREPM", "XMREF", "XMCOPY", "XMTAIL", "XMIN1", "XMIN2", "XMINVN",
+     "XMOFFREF", "XMOFFNB", "XMOFFVC", "XMOFFG", "XMOFFCP", "XMAIN", "XMAS", "XMASL",
+     "XMNPR", "XMNCB", "XMCLAMP", "XMLIMIT"],
 ]
 PMOS_ROW = ["XMINVP", "XMOFFPG", "XMOFFLD", "XMOFFPR", "XMAIP", "XMSWCB", "XMPCB",
             "XMLD1", "XMLD2"]
 RESISTOR_LINES = [["XROFS"], ["XRZ", "XRNB"]]
 CAPACITORS = ["XCC", "XCDEC"]         # stacked, beside the buses
+
+# Core nodes G and X2 and the input, each kept an empty track or spine
+# away from its neighbours to cut the coupling that loads them.
+SPACED = {"IB1", "IB2", "IN"}
 
 BUS = 0.30                            # metal2 track width
 TRACK_PITCH = 0.45
@@ -269,7 +273,18 @@ def track_plan(terminals, start, step):
     for _, net in sorted(terminals):
         if net not in order:
             order.append(net)
-    return {net: snap(start + step * index) for index, net in enumerate(order)}
+    return {net: snap(start + step * slot) for net, slot in zip(order, slots_of(order))}
+
+
+def slots_of(nets):
+    """Slot numbers of a sequence of nets, with a free slot beside every spaced net."""
+    slots, slot = [], 0
+    for index, net in enumerate(nets):
+        if net in SPACED and index > 0 and nets[index - 1] not in SPACED:
+            slot += 1
+        slots.append(slot)
+        slot += 2 if net in SPACED else 1
+    return slots
 
 
 def draw_track(d, y, xs):
@@ -385,7 +400,8 @@ def draw(ports, devices):
         if net in ports or net in cap_nets or len(uses.get(net, ())) > 1:
             spine_nets.append(net)
     x_spine0 = snap(rows_right + 1.5)
-    spine_x = {net: snap(x_spine0 + SPINE_PITCH * index) for index, net in enumerate(spine_nets)}
+    spine_x = {net: snap(x_spine0 + SPINE_PITCH * slot)
+               for net, slot in zip(spine_nets, slots_of(spine_nets))}
     spine_y = {net: [] for net in spine_nets}
 
     # vertical plan
@@ -462,7 +478,7 @@ def draw(ports, devices):
             draw_track(d, y_track, xs)
 
     # capacitors, stacked beside the spines
-    x_cap = snap(x_spine0 + SPINE_PITCH * len(spine_nets) + CAP_GAP + CAP_TAB)
+    x_cap = snap(max(spine_x.values()) + SPINE_PITCH + CAP_GAP + CAP_TAB)
     y_cap = plans[1][min(plans[1], key=plans[1].get)]
     for name in CAPACITORS:
         device = devices[name]

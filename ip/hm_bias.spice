@@ -83,86 +83,89 @@ XMNCB      VCP    NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    
 * PMOS units, 2.5 uA each
 * ----------------------------------------------------------------------------
 * Every unit is a separate instance, so that each draws its own mismatch.
+* Each unit drives its own cascode through a node of its own (SREF1 and
+* so on), as drawn: a short strap joins the two, and a node shared by a
+* group would need a long track with its capacitance.
 
 * reference into COPY
-XMPREF1    SREF   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 2.5 uA unit, 9 um2 for matching
-XMCREF1    COPY   VCP    SREF   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ low Vov, held by VCP
-XMPREF2    SREF   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCREF2    COPY   VCP    SREF   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPREF3    SREF   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCREF3    COPY   VCP    SREF   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPREF4    SREF   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCREF4    COPY   VCP    SREF   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPREF1    SREF1  PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 2.5 uA unit, 9 um2 for matching
+XMCREF1    COPY   VCP    SREF1  VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ low Vov, held by VCP
+XMPREF2    SREF2  PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCREF2    COPY   VCP    SREF2  VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPREF3    SREF3  PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCREF3    COPY   VCP    SREF3  VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPREF4    SREF4  PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCREF4    COPY   VCP    SREF4  VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * Ib1 into core node G
-XMPIB1_1   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same unit as the reference
-XMCIB1_1   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
-XMPIB1_2   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB1_2   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB1_3   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB1_3   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB1_4   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB1_4   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB1_5   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB1_5   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB1_6   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB1_6   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB1_7   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB1_7   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB1_8   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB1_8   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB1_9   SIB1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB1_9   IB1    VCP    SIB1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_1   SIB1_1 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same unit as the reference
+XMCIB1_1   IB1    VCP    SIB1_1 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMPIB1_2   SIB1_2 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_2   IB1    VCP    SIB1_2 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_3   SIB1_3 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_3   IB1    VCP    SIB1_3 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_4   SIB1_4 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_4   IB1    VCP    SIB1_4 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_5   SIB1_5 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_5   IB1    VCP    SIB1_5 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_6   SIB1_6 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_6   IB1    VCP    SIB1_6 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_7   SIB1_7 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_7   IB1    VCP    SIB1_7 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_8   SIB1_8 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_8   IB1    VCP    SIB1_8 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB1_9   SIB1_9 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB1_9   IB1    VCP    SIB1_9 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * Ib2 into core node X2
-XMPIB2_1   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same unit as the reference
-XMCIB2_1   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
-XMPIB2_2   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_2   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_3   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_3   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_4   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_4   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_5   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_5   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_6   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_6   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_7   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_7   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_8   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_8   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_9   SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_9   IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_10  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_10  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_11  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_11  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_12  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_12  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_13  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_13  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_14  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_14  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_15  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_15  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPIB2_16  SIB2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCIB2_16  IB2    VCP    SIB2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_1   SIB2_1 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same unit as the reference
+XMCIB2_1   IB2    VCP    SIB2_1 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMPIB2_2   SIB2_2 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_2   IB2    VCP    SIB2_2 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_3   SIB2_3 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_3   IB2    VCP    SIB2_3 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_4   SIB2_4 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_4   IB2    VCP    SIB2_4 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_5   SIB2_5 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_5   IB2    VCP    SIB2_5 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_6   SIB2_6 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_6   IB2    VCP    SIB2_6 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_7   SIB2_7 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_7   IB2    VCP    SIB2_7 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_8   SIB2_8 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_8   IB2    VCP    SIB2_8 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_9   SIB2_9 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_9   IB2    VCP    SIB2_9 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_10  SIB2_10 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_10  IB2    VCP    SIB2_10 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_11  SIB2_11 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_11  IB2    VCP    SIB2_11 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_12  SIB2_12 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_12  IB2    VCP    SIB2_12 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_13  SIB2_13 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_13  IB2    VCP    SIB2_13 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_14  SIB2_14 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_14  IB2    VCP    SIB2_14 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_15  SIB2_15 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_15  IB2    VCP    SIB2_15 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPIB2_16  SIB2_16 PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCIB2_16  IB2    VCP    SIB2_16 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * ----------------------------------------------------------------------------
 * VCAS replica, one unit of the core input branch
 * ----------------------------------------------------------------------------
 * Same unit devices as the core at the same current densities, so REPG
 * follows core node G at 50 uA input over corners.
-XMPRG1     SRG    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ with XMPRG2, near one Mb1 unit's Ib1/4
-XMCRG1     VCAS   VCP    SRG    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
-XMPRG2     SRG    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCRG2     VCAS   VCP    SRG    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPRI1     SRI    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ with RG, one MM1 unit's share at 50 uA
-XMCRI1     REPIN  VCP    SRI    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
-XMPRI2     SRI    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCRI2     REPIN  VCP    SRI    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMPRI3     SRI    PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCRI3     REPIN  VCP    SRI    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPRG1     SRG1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ with XMPRG2, near one Mb1 unit's Ib1/4
+XMCRG1     VCAS   VCP    SRG1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMPRG2     SRG2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRG2     VCAS   VCP    SRG2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPRI1     SRI1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ with RG, one MM1 unit's share at 50 uA
+XMCRI1     REPIN  VCP    SRI1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMPRI2     SRI2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRI2     REPIN  VCP    SRI2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMPRI3     SRI3   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRI3     REPIN  VCP    SRI3   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XMREPM     REPIN  REPG   VSS    VSS  sky130_fd_pr__nfet_01v8     w={w_mirror}  l=0.7 ad={0.29*w_mirror}  as={0.29*w_mirror}  pd={2*w_mirror+0.58}  ps={2*w_mirror+0.58}  $ one MM1 unit at about (Iin + Ib1)/6
 XMREPB     REPG   REPG   REPIN  VSS  sky130_fd_pr__nfet_01v8     w={w_shifter} l=0.4 ad={0.29*w_shifter} as={0.29*w_shifter} pd={2*w_shifter+0.58} ps={2*w_shifter+0.58} $ one Mb1 unit at about Ib1/4
 XROFS      VCAS   REPG   VSS         sky130_fd_pr__res_high_po_0p35 l=58                                                  $ offset, about 290 mV at 5 uA, keeps Mb2 saturated at 100 uA when hot

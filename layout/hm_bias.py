@@ -39,20 +39,22 @@ GROUPS = {
 }
 PROBE = "XMPPR"                       # beside the array, past the dummy
 
-# other devices, left to right; rows run from the bottom up
+# other devices, left to right; rows run from the bottom up, and the
+# reference amplifier and the IN clamp sit nearest the buses
 NMOS_ROWS = [
-    ["XMREPB", "XMREPM", "XMREF", "XMCOPY", "XMTAIL", "XMIN1", "XMIN2", "XMINVN",
-     "XMOFFREF", "XMOFFNB", "XMOFFVC", "XMOFFG", "XMOFFCP", "XMAIN", "XMAS", "XMASL",
-     "XMNPR", "XMNCB", "XMCLAMP", "XMLIMIT"],
+    ["XMREPB", "XMREPM", "XMINVN", "XMOFFREF", "XMOFFNB", "XMOFFVC", "XMOFFG", "XMOFFCP",
+     "XMAIN", "XMAS", "XMASL", "XMNPR", "XMNCB", "XMREF", "XMCOPY", "XMTAIL", "XMIN1",
+     "XMIN2", "XMCLAMP", "XMLIMIT"],
 ]
 PMOS_ROW = ["XMINVP", "XMOFFPG", "XMOFFLD", "XMOFFPR", "XMAIP", "XMSWCB", "XMPCB",
             "XMLD1", "XMLD2"]
 RESISTOR_LINES = [["XROFS"], ["XRZ", "XRNB"]]
 CAPACITORS = ["XCC", "XCDEC"]         # stacked, beside the buses
 
-# Core nodes G and X2 and the input, each kept an empty track or spine
-# away from its neighbours to cut the coupling that loads them.
-SPACED = {"IB1", "IB2", "IN"}
+# Core nodes G and X2, the input and the reference loop's inner nodes,
+# each kept an empty track or spine away from its neighbours to cut the
+# coupling that loads them.
+SPACED = {"IB1", "IB2", "IN", "COPY", "LOAD"}
 
 BUS = 0.30                            # metal2 track width
 TRACK_PITCH = 0.45
@@ -62,6 +64,7 @@ TAP = CONT + 2 * TAP_LICON            # tap stripe height
 DEVICE_GAP = 0.60                     # diffusion to diffusion in a free row
 LVT_GAP = 1.00                        # around a pair of lvt devices
 HEAD = 0.40                           # diffusion edge to gate contact centre
+TAP_GAP = 0.40                        # diffusion edge to a tap stripe over it
 FIRST_TRACK = 0.60                    # diffusion top to the first drain track
 CHANNEL_MARGIN = 0.50
 RESISTOR_PITCH = 1.00
@@ -70,6 +73,7 @@ RES_SPACE = 2.00                      # resistors end to end on one line
 CAP_GAP = 2.00                        # last spine to the capacitor plates
 CAP_TAB = 1.20                        # bottom plate beyond the capm for its vias
 STRIPE = 0.40                         # metal4 width
+UNIT_STRAP = 0.20                     # metal1 from a unit to its cascode
 
 
 # ----------------------------------------------------------------------------
@@ -172,8 +176,10 @@ def array_slots(devices):
 class Row:
     """One row of transistors, gates contacted below, diffusion strapped above."""
 
-    def __init__(self, kind, y0, height):
+    def __init__(self, kind, y0, height, local=()):
         self.kind, self.y0, self.height = kind, y0, height
+        self.local = set(local)       # nets strapped straight to the row above
+        self.strap_up = False
         self.items = []               # (x0, w, l, drain, gate, source, lvt)
 
     def add(self, x0, w, l, drain, gate, source, lvt=False):
@@ -185,8 +191,17 @@ class Row:
     def drain_terminals(self):
         result = []
         for x0, w, l, drain, _, source, _ in self.items:
-            result.append((x0 + sd_width() / 2, source))
-            result.append((x0 + sd_width() * 1.5 + l, drain))
+            for x, net in ((x0 + sd_width() / 2, source), (x0 + sd_width() * 1.5 + l, drain)):
+                if net not in self.local:
+                    result.append((x, net))
+        return result
+
+    def local_columns(self):
+        result = []
+        for x0, w, l, drain, _, source, _ in self.items:
+            for x, net in ((x0 + sd_width() / 2, source), (x0 + sd_width() * 1.5 + l, drain)):
+                if net in self.local:
+                    result.append((snap(x), net))
         return result
 
     @property
@@ -214,6 +229,9 @@ def draw_row(d, row, gate_tracks, drain_tracks):
         y1 = y0 + w
         d.rect("diff", x0, y0, x0 + 2 * sd + l, y1)
         for x, net in ((x0 + sd / 2, source), (x0 + 1.5 * sd + l, drain)):
+            if net in row.local:
+                d.column(x, y0, y1)
+                continue
             d.column(x, y0, y1, drain_tracks[net])
             if w < 0.6:
                 # the li of a single contact falls short of the minimum area
@@ -249,17 +267,19 @@ def draw_row(d, row, gate_tracks, drain_tracks):
 
 
 def tap_stripe(d, kind, x0, x1, y0, x_spine):
-    """Tap under a row, with its metal1 carried out to the supply spine."""
+    """Tap under a row, on li as far as the supply spine.
+
+    The stripe carries no current, and on li it leaves metal1 free for the
+    straps that cross it."""
     y1 = y0 + TAP
     d.rect("tap", x0, y0, x1, y1)
     d.rect("nsdm" if kind == "pmos" else "psdm", x0 - IMPLANT, y0 - IMPLANT,
            x1 + IMPLANT, y1 + IMPLANT)
-    d.rect("li", x0, y0, x1, y1)
-    d.rect("met1", x0, y0, x_spine + VIA / 2 + VIA_END, y1)
+    d.rect("li", x0, y0, x_spine + CONT / 2 + LI_LICON, y1)
     y = y0 + TAP / 2
-    for layer, step in (("licon", CONT + LICON_SPACE), ("mcon", CONT + MCON_SPACE)):
-        for x in spread(x0 + TAP_LICON, x1 - TAP_LICON, CONT, step):
-            d.square(layer, x, y, CONT)
+    for x in spread(x0 + TAP_LICON, x1 - TAP_LICON, CONT, CONT + LICON_SPACE):
+        d.square("licon", x, y, CONT)
+    d.square("mcon", x_spine, y, CONT)
     return y
 
 
@@ -345,12 +365,15 @@ def draw(ports, devices):
 
     def array_row(pairs, role, extra=None):
         w, l = size[role]
-        row = Row("pmos", 0, w)
-        row.add(0.0, w, l, "VDD", "VDD", "VDD")
+        shift = 0.0 if role == "unit" else snap(sd + l_unit)
+        local = {devices[unit]["nodes"][0] for unit, _ in pairs}
+        row = Row("pmos", 0, w, local)
+        row.strap_up = role == "unit"
+        row.add(shift, w, l, "VDD", "VDD", "VDD")
         for index, names in enumerate(pairs):
             drain, gate, source, _ = devices[names[0 if role == "unit" else 1]]["nodes"]
-            row.add(snap((index + 1) * pitch), w, l, drain, gate, source)
-        row.add(snap((len(pairs) + 1) * pitch), w, l, "VDD", "VDD", "VDD")
+            row.add(snap((index + 1) * pitch + shift), w, l, drain, gate, source)
+        row.add(snap((len(pairs) + 1) * pitch + shift), w, l, "VDD", "VDD", "VDD")
         if extra:
             drain, gate, source, _ = devices[extra]["nodes"]
             row.add(snap((len(pairs) + 2) * pitch), w, l, drain, gate, source)
@@ -359,8 +382,8 @@ def draw(ports, devices):
     rows = [free_row("nmos", names) for names in NMOS_ROWS]
     rows.append(free_row("pmos", PMOS_ROW))
     rows.append(array_row(slots[0], "unit", PROBE))
-    rows.append(array_row(slots[1], "unit"))
     rows.append(array_row(slots[0], "cascode"))
+    rows.append(array_row(slots[1], "unit"))
     rows.append(array_row(slots[1], "cascode"))
     rows_right = max(row.right for row in rows)
 
@@ -425,14 +448,16 @@ def draw(ports, devices):
         gate_tracks = track_plan(gate_terms, y, TRACK_PITCH)
         y = max(gate_tracks.values()) + HEAD + 0.75
         row.y0 = snap(y)
-        y = row.y0 + row.height + FIRST_TRACK
+        y = row.y0 + row.height
+        if row.kind == "nmos":
+            # a second p-tap right above the row, since the tall replica
+            # devices and the wide channel put the next tap out of reach
+            tap_rows.append(("nmos", snap(y + TAP_GAP)))
+            y += TAP_GAP + TAP
+        y += FIRST_TRACK
         drain_tracks = track_plan(drain_terms, y, TRACK_PITCH)
         y = max(drain_tracks.values()) + BUS / 2 + CHANNEL_MARGIN
         plans += [gate_tracks, drain_tracks]
-        if row.kind == "nmos" and rows[index + 1].kind == "pmos":
-            # a second p-tap above the tall replica row, for latch-up spacing
-            tap_rows.append(("nmos", y))
-            y += TAP + CHANNEL_MARGIN
     top = y
 
     # resistors
@@ -454,11 +479,25 @@ def draw(ports, devices):
     # transistor rows and their taps
     for index, row in enumerate(rows):
         draw_row(d, row, plans[1 + 2 * index], plans[2 + 2 * index])
+
+    # unit drains straight up to their cascodes, narrow enough to pass the
+    # cascode gate contacts
+    for below, above in zip(rows, rows[1:]):
+        if not below.strap_up:
+            continue
+        upper = dict(above.local_columns())
+        for x, net in below.local_columns():
+            if upper.get(x) != net:
+                sys.exit(f"hm_bias.py: {net} at x = {x} has no cascode above it")
+            d.rect("met1", x - UNIT_STRAP / 2, below.y0 + below.height / 2,
+                   x + UNIT_STRAP / 2, above.y0 + above.height / 2)
     for kind, y_tap in tap_rows:
         net = "VSS" if kind == "nmos" else "VDD"
         x0 = min(r.left for r in rows) - 0.3
         x1 = rows_right + 0.3
         y_mid = tap_stripe(d, kind, x0, x1, y_tap, spine_x[net])
+        d.rect("met1", spine_x[net] - STRIP / 2, y_mid - CONT / 2 - M1_MCON,
+               spine_x[net] + STRIP / 2, y_mid + CONT / 2 + M1_MCON)
         d.via(spine_x[net], y_mid)
         draw_spine_via(d, spine_x[net], y_mid)
         spine_y[net].append(y_mid)

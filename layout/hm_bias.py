@@ -9,11 +9,11 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sky130 import (CONT, DIFF_LICON, DIFF_SPACE, IMPLANT, LI_LICON,  # noqa: E402
-                    LICON_SPACE, M1_MCON, MCON_SPACE, POLY_ENDCAP, POLY_LICON,
+from sky130 import (CONT, DIFF_LICON, DIFF_SPACE, IMPLANT, LI_LICON, LICON_GATE,  # noqa: E402
+                    LICON_SPACE, M1_MCON, POLY_ENDCAP, POLY_LICON,
                     POLY_LICON_SIDE, STRIP, TAP_LICON, VIA, VIA_END, Drawing,
                     ceil_to, snap, spread)
-from sky130 import (CAPM_M3, LVTN_GATE, M3_SPACE, M3_VIA2, NWELL_DIFF,  # noqa: E402
+from sky130 import (CAPM_M3, LVTN_GATE, M2_VIA2, M3_SPACE, M3_VIA2, NWELL_DIFF,  # noqa: E402
                     RES_HEAD, RES_LICON_LENGTH, RES_MARKER, RES_NPC, RES_POLY,
                     VIA2, VIA3, cap_mim, poly_resistor)
 
@@ -150,20 +150,15 @@ def array_slots(devices):
                     sys.exit(f"hm_bias.py: {device} differs in size from the other {role}s")
             pairs.append((name, cascode))
         units[letter] = pairs
-    lower = list(UNIT_ROW)
+    lower = [ODD_PAIR[0] if letter == "X" else letter for letter in UNIT_ROW]
     upper = [ODD_PAIR[1] if letter == "X" else letter for letter in reversed(UNIT_ROW)]
-    lower = [ODD_PAIR[0] if letter == "X" else letter for letter in lower]
-    rows = []
-    for pattern in (lower, upper):
-        rows.append(pattern)
+    rows = (lower, upper)
     need = {letter: sum(row.count(letter) for row in rows) for letter in GROUPS}
     for letter, pairs in units.items():
         if len(pairs) != need[letter]:
             sys.exit(f"hm_bias.py: {len(pairs)} units of group {letter} "
                      f"({GROUPS[letter][0]}*) against {need[letter]} places in the array")
-    slots = []
-    for pattern in rows:
-        slots.append([units[letter].pop(0) for letter in pattern])
+    slots = [[units[letter].pop(0) for letter in pattern] for pattern in rows]
     if PROBE not in devices or (devices[PROBE]["w"], devices[PROBE]["l"]) != size["unit"]:
         sys.exit(f"hm_bias.py: {PROBE} is not a unit")
     return slots, size
@@ -214,7 +209,7 @@ class Row:
 
 
 def sd_width():
-    return ceil_to(DIFF_LICON + CONT + 0.055, 0.01)
+    return ceil_to(DIFF_LICON + CONT + LICON_GATE, 0.01)
 
 
 def device_width(l):
@@ -314,7 +309,7 @@ def draw_track(d, y, xs):
 
 def draw_spine_via(d, x, y):
     d.square("via2", x, y, VIA2)
-    d.rect("met2", x - VIA2 / 2 - 0.085, y - BUS / 2, x + VIA2 / 2 + 0.085, y + BUS / 2)
+    d.rect("met2", x - VIA2 / 2 - M2_VIA2, y - BUS / 2, x + VIA2 / 2 + M2_VIA2, y + BUS / 2)
 
 
 # ----------------------------------------------------------------------------

@@ -13,7 +13,7 @@ from sky130 import (CONT, DIFF_LICON, DIFF_SPACE, IMPLANT, LI_LICON, LICON_GATE,
                     LICON_SPACE, M1_MCON, POLY_ENDCAP, POLY_LICON,
                     POLY_LICON_SIDE, STRIP, TAP_LICON, VIA, VIA_END, Drawing,
                     ceil_to, snap, spread)
-from sky130 import (CAPM_M3, LVTN_GATE, M2_VIA2, M3_SPACE, M3_VIA2, NWELL_DIFF,  # noqa: E402
+from sky130 import (CAPM_M3, LVTN_GATE, M2_VIA2, M3_SPACE, M3_VIA2, M4_VIA3, NWELL_DIFF,  # noqa: E402
                     RES_HEAD, RES_LICON_LENGTH, RES_MARKER, RES_NPC, RES_POLY,
                     VIA2, VIA3, cap_mim, poly_resistor)
 
@@ -40,21 +40,30 @@ GROUPS = {
 PROBE = "XMPPR"                       # beside the array, past the dummy
 
 # other devices, left to right; rows run from the bottom up, and the
-# reference amplifier and the IN clamp sit nearest the buses
+# reference amplifier, the switch on G and the IN clamp sit nearest the
+# buses
 NMOS_ROWS = [
-    ["XMREPB", "XMREPM", "XMINVN", "XMOFFREF", "XMOFFNB", "XMOFFVC", "XMOFFG", "XMOFFCP",
-     "XMAIN", "XMAS", "XMASL", "XMNPR", "XMNCB", "XMREF", "XMCOPY", "XMTAIL", "XMIN1",
-     "XMIN2", "XMCLAMP", "XMLIMIT"],
+    ["XMREPB", "XMREPM", "XMINVN", "XMOFFREF", "XMOFFNB", "XMOFFVC", "XMOFFCP", "XMAIN",
+     "XMAS", "XMASL", "XMNPR", "XMNCB", "XMREF", "XMCOPY", "XMTAIL", "XMIN1", "XMIN2",
+     "XMOFFG", "XMCLAMP", "XMLIMIT"],
 ]
 PMOS_ROW = ["XMINVP", "XMOFFPG", "XMOFFLD", "XMOFFPR", "XMAIP", "XMSWCB", "XMPCB",
             "XMLD1", "XMLD2"]
 RESISTOR_LINES = [["XROFS"], ["XRZ", "XRNB"]]
 CAPACITORS = ["XCC", "XCDEC"]         # stacked, beside the buses
 
-# Core nodes G and X2, the input and the reference loop's inner nodes,
-# each kept an empty track or spine away from its neighbours to cut the
-# coupling that loads them.
-SPACED = {"IB1", "IB2", "IN", "COPY", "LOAD"}
+# Core nodes G and X2, the input and the reference loop's inner nodes are
+# kept this many empty tracks or spines away from their neighbours, to cut
+# the coupling that loads them.
+SPACED = {"IB1": 1, "IB2": 1, "IN": 1, "COPY": 1, "LOAD": 1}
+
+# G and X2 run on metal4, well above the n-well, and as far apart as the
+# cell allows: coupling between them slows the channel about three times
+# as much as the same capacitance to ground. G takes the first track of a
+# channel and the first spine, X2 the last track and a spine of its own
+# on the far side of the array.
+HIGH_TRACKS = {"IB1", "IB2"}
+FIRST, LAST = "IB1", "IB2"
 
 BUS = 0.30                            # metal2 track width
 TRACK_PITCH = 0.45
@@ -74,6 +83,7 @@ CAP_GAP = 2.00                        # last spine to the capacitor plates
 CAP_TAB = 1.20                        # bottom plate beyond the capm for its vias
 STRIPE = 0.40                         # metal4 width
 UNIT_STRAP = 0.20                     # metal1 from a unit to its cascode
+M3_PAD = 0.62                         # metal3 pad length, for its minimum area
 
 
 # ----------------------------------------------------------------------------
@@ -225,7 +235,7 @@ def draw_row(d, row, gate_tracks, drain_tracks):
         d.rect("diff", x0, y0, x0 + 2 * sd + l, y1)
         for x, net in ((x0 + sd / 2, source), (x0 + 1.5 * sd + l, drain)):
             if net in row.local:
-                d.column(x, y0, y1)
+                local_column(d, x, y0, y1, row.strap_up)
                 continue
             d.column(x, y0, y1, drain_tracks[net])
             if w < 0.6:
@@ -261,6 +271,28 @@ def draw_row(d, row, gate_tracks, drain_tracks):
            y0 + row.height + IMPLANT)
 
 
+def local_column(d, x, y0, y1, top):
+    """Diffusion contacts on li, with metal1 only at the end a strap reaches.
+
+    Metal1 along the whole column would couple the cascode's source to its
+    drain strap beside it, and the drain is core node G or X2."""
+    licons = spread(y0 + DIFF_LICON, y1 - DIFF_LICON, CONT, CONT + LICON_SPACE)
+    for y in licons:
+        d.square("licon", x, y, CONT)
+    d.rect("li", x - CONT / 2, licons[0] - CONT / 2 - LI_LICON, x + CONT / 2,
+           licons[-1] + CONT / 2 + LI_LICON)
+    y = licons[-1] if top else licons[0]
+    d.square("mcon", x, y, CONT)
+    d.rect("met1", x - STRIP / 2, y - CONT / 2 - M1_MCON, x + STRIP / 2, y + CONT / 2 + M1_MCON)
+    return y
+
+
+def local_end(row, height):
+    """Height of the metal1 landing of a row's local columns."""
+    licons = spread(row.y0 + DIFF_LICON, row.y0 + height - DIFF_LICON, CONT, CONT + LICON_SPACE)
+    return licons[-1] if row.strap_up else licons[0]
+
+
 def tap_stripe(d, kind, x0, x1, y0, x_spine):
     """Tap under a row, on li as far as the supply spine.
 
@@ -288,23 +320,37 @@ def track_plan(terminals, start, step):
     for _, net in sorted(terminals):
         if net not in order:
             order.append(net)
+    order = ends_apart(order)
     return {net: snap(start + step * slot) for net, slot in zip(order, slots_of(order))}
 
 
+def ends_apart(nets):
+    middle = [net for net in nets if net not in (FIRST, LAST)]
+    return ([FIRST] if FIRST in nets else []) + middle + ([LAST] if LAST in nets else [])
+
+
 def slots_of(nets):
-    """Slot numbers of a sequence of nets, with a free slot beside every spaced net."""
-    slots, slot = [], 0
+    """Slot numbers of a sequence of nets, with free slots beside every spaced net."""
+    slots, slot, free = [], 0, 0
     for index, net in enumerate(nets):
-        if net in SPACED and index > 0 and nets[index - 1] not in SPACED:
-            slot += 1
+        if index > 0:
+            slot += 1 + max(free, SPACED.get(net, 0))
         slots.append(slot)
-        slot += 2 if net in SPACED else 1
+        free = SPACED.get(net, 0)
     return slots
 
 
 def draw_track(d, y, xs):
     reach = VIA / 2 + VIA_END
     d.rect("met2", min(xs) - reach, y - BUS / 2, max(xs) + reach, y + BUS / 2)
+
+
+def via_stack(d, x, y):
+    """Metal2 and metal3 pads with via2 and via3, over a via on a metal1 strap."""
+    d.rect("met2", x - VIA2 / 2 - M2_VIA2, y - BUS / 2, x + VIA2 / 2 + M2_VIA2, y + BUS / 2)
+    d.square("via2", x, y, VIA2)
+    d.rect("met3", x - SPINE / 2, y - M3_PAD / 2, x + SPINE / 2, y + M3_PAD / 2)
+    d.square("via3", x, y, VIA3)
 
 
 def draw_spine_via(d, x, y):
@@ -417,10 +463,12 @@ def draw(ports, devices):
             continue
         if net in ports or net in cap_nets or len(uses.get(net, ())) > 1:
             spine_nets.append(net)
+    spine_nets = [net for net in ends_apart(spine_nets) if net != LAST]
     x_spine0 = snap(rows_right + 1.5)
     spine_x = {net: snap(x_spine0 + SPINE_PITCH * slot)
                for net, slot in zip(spine_nets, slots_of(spine_nets))}
-    spine_y = {net: [] for net in spine_nets}
+    spine_x[LAST] = snap(min(row.left for row in rows) - 1.5)
+    spine_y = {net: [] for net in spine_x}
 
     # vertical plan
     y = 0.0
@@ -484,8 +532,8 @@ def draw(ports, devices):
         for x, net in below.local_columns():
             if upper.get(x) != net:
                 sys.exit(f"hm_bias.py: {net} at x = {x} has no cascode above it")
-            d.rect("met1", x - UNIT_STRAP / 2, below.y0 + below.height / 2,
-                   x + UNIT_STRAP / 2, above.y0 + above.height / 2)
+            d.rect("met1", x - UNIT_STRAP / 2, local_end(below, below.height),
+                   x + UNIT_STRAP / 2, local_end(above, above.height))
     for kind, y_tap in tap_rows:
         net = "VSS" if kind == "nmos" else "VDD"
         x0 = min(r.left for r in rows) - 0.3
@@ -505,11 +553,23 @@ def draw(ports, devices):
     for index, tracks in enumerate(plans):
         for net, y_track in tracks.items():
             xs = [x for x, name in channels[index] if name == net]
+            high = net in HIGH_TRACKS
+            if high:
+                for x in xs:
+                    via_stack(d, x, y_track)
             if net in spine_x:
                 xs.append(spine_x[net])
-                draw_spine_via(d, spine_x[net], y_track)
+                if high:
+                    d.square("via3", spine_x[net], y_track, VIA3)
+                else:
+                    draw_spine_via(d, spine_x[net], y_track)
                 spine_y[net].append(y_track)
-            draw_track(d, y_track, xs)
+            if high:
+                reach = VIA3 / 2 + M4_VIA3 + 0.035
+                d.rect("met4", min(xs) - reach, y_track - STRIPE / 2, max(xs) + reach,
+                       y_track + STRIPE / 2)
+            else:
+                draw_track(d, y_track, xs)
 
     # capacitors, stacked beside the spines
     x_cap = snap(max(spine_x.values()) + SPINE_PITCH + CAP_GAP + CAP_TAB)

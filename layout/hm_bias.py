@@ -181,10 +181,11 @@ def array_slots(devices):
 class Row:
     """One row of transistors, gates contacted below, diffusion strapped above."""
 
-    def __init__(self, kind, y0, height, local=()):
+    def __init__(self, kind, y0, height, local=(), flip=False):
         self.kind, self.y0, self.height = kind, y0, height
-        self.local = set(local)       # nets strapped straight to the row above
-        self.strap_up = False
+        self.flip = flip              # gates contacted above, diffusion strapped below
+        self.local = set(local)       # nets strapped straight to the next row
+        self.strap_up = False         # which way the local straps leave
         self.items = []               # (x0, w, l, drain, gate, source, lvt)
 
     def add(self, x0, w, l, drain, gate, source, lvt=False):
@@ -228,10 +229,11 @@ def device_width(l):
 
 def draw_row(d, row, gate_tracks, drain_tracks):
     sd = sd_width()
-    y0 = row.y0
+    sign = -1 if row.flip else 1
+    base = row.y0 + row.height if row.flip else row.y0
     heads, low_vt = [], []
     for x0, w, l, drain, gate, source, lvt in row.items:
-        y1 = y0 + w
+        y0, y1 = (base - w, base) if row.flip else (base, base + w)
         d.rect("diff", x0, y0, x0 + 2 * sd + l, y1)
         for x, net in ((x0 + sd / 2, source), (x0 + 1.5 * sd + l, drain)):
             if net in row.local:
@@ -244,10 +246,11 @@ def draw_row(d, row, gate_tracks, drain_tracks):
             d.via(x, drain_tracks[net])
 
         gate_x = x0 + sd + l / 2
-        y_head = y0 - HEAD
+        y_head = base - sign * HEAD
+        far = y0 - POLY_ENDCAP if row.flip else y1 + POLY_ENDCAP
         head = max(l, CONT + 2 * POLY_LICON_SIDE)
         pad = CONT / 2 + POLY_LICON
-        d.rect("poly", gate_x - l / 2, y_head, gate_x + l / 2, y1 + POLY_ENDCAP)
+        d.rect("poly", gate_x - l / 2, y_head, gate_x + l / 2, far)
         d.rect("poly", gate_x - head / 2, y_head - pad, gate_x + head / 2, y_head + pad)
         half = d.poly_contacts(gate_x, y_head, head)
         d.rect("li", gate_x - half, y_head - CONT / 2 - LI_LICON - 0.01,
@@ -255,7 +258,7 @@ def draw_row(d, row, gate_tracks, drain_tracks):
         d.square("mcon", gate_x, y_head, CONT)
         track = gate_tracks[gate]
         d.rect("met1", gate_x - STRIP / 2, track, gate_x + STRIP / 2,
-               y_head + CONT / 2 + M1_MCON)
+               y_head + sign * (CONT / 2 + M1_MCON))
         d.via(gate_x, track)
         heads.append((gate_x - half, gate_x + half))
         if lvt:
@@ -263,12 +266,12 @@ def draw_row(d, row, gate_tracks, drain_tracks):
 
     # one implant over the row's lvt devices, which sit side by side
     if low_vt:
-        d.rect("lvtn", min(x for x, _, _ in low_vt) - LVTN_GATE, y0 - LVTN_GATE,
+        d.rect("lvtn", min(x for x, _, _ in low_vt) - LVTN_GATE, row.y0 - LVTN_GATE,
                max(x for _, x, _ in low_vt) + LVTN_GATE, max(y for *_, y in low_vt) + LVTN_GATE)
-    d.npc(min(left for left, _ in heads), max(right for _, right in heads), y0 - HEAD)
+    d.npc(min(left for left, _ in heads), max(right for _, right in heads), base - sign * HEAD)
     implant = "nsdm" if row.kind == "nmos" else "psdm"
-    d.rect(implant, row.left - IMPLANT, y0 - IMPLANT, row.right + IMPLANT,
-           y0 + row.height + IMPLANT)
+    d.rect(implant, row.left - IMPLANT, row.y0 - IMPLANT, row.right + IMPLANT,
+           row.y0 + row.height + IMPLANT)
 
 
 def local_column(d, x, y0, y1, top):
@@ -404,12 +407,14 @@ def draw(ports, devices):
             previous_lvt = lvt
         return row
 
-    def array_row(pairs, role, extra=None):
+    def array_row(pairs, role, extra=None, flip=False):
         w, l = size[role]
         shift = 0.0 if role == "unit" else snap(sd + l_unit)
+        if flip:
+            shift = snap(shift + pitch / 2)
         local = {devices[unit]["nodes"][0] for unit, _ in pairs}
-        row = Row("pmos", 0, w, local)
-        row.strap_up = role == "unit"
+        row = Row("pmos", 0, w, local, flip)
+        row.strap_up = (role == "unit") != flip
         row.add(shift, w, l, "VDD", "VDD", "VDD")
         for index, names in enumerate(pairs):
             drain, gate, source, _ = devices[names[0 if role == "unit" else 1]]["nodes"]
@@ -420,13 +425,29 @@ def draw(ports, devices):
             row.add(snap((len(pairs) + 2) * pitch), w, l, drain, gate, source)
         return row
 
-    rows = [free_row("nmos", names) for names in NMOS_ROWS]
-    rows.append(free_row("pmos", PMOS_ROW))
-    rows.append(array_row(slots[0], "unit", PROBE))
-    rows.append(array_row(slots[0], "cascode"))
-    rows.append(array_row(slots[1], "unit"))
-    rows.append(array_row(slots[1], "cascode"))
+    # The upper half of the array is the lower half mirrored about the
+    # cascodes' shared drain channel, and moved by half a pitch so that the
+    # drain straps from the two sides of that channel never meet.
+    nmos = [free_row("nmos", names) for names in NMOS_ROWS]
+    small = free_row("pmos", PMOS_ROW)
+    units = [array_row(slots[0], "unit", PROBE), array_row(slots[1], "unit", flip=True)]
+    cascodes = [array_row(slots[0], "cascode"), array_row(slots[1], "cascode", flip=True)]
+    rows = nmos + [small, units[0], cascodes[0], cascodes[1], units[1]]
     rows_right = max(row.right for row in rows)
+
+    # vertical order, from the bottom up
+    sequence = []
+    for row in nmos + [small, units[0], cascodes[0]]:
+        sequence += [("tap", row), ("gate", [row]), ("row", row)]
+        if row.kind == "nmos":
+            # a second p-tap right above the row, since the tall replica
+            # devices and the wide channel put the next tap out of reach
+            sequence.append(("cover", row))
+        if row is not cascodes[0]:
+            sequence.append(("drain", [row]))
+    sequence += [("drain", cascodes), ("row", cascodes[1]), ("gate", [cascodes[1]]),
+                 ("tap", cascodes[1]), ("drain", [units[1]]), ("row", units[1]),
+                 ("gate", [units[1]]), ("tap", units[1])]
 
     # resistor lines, x only
     lines = []
@@ -447,9 +468,11 @@ def draw(ports, devices):
             low, high = poly_resistor_heads(x, device["l"])
             resistor_terminals += [(low, device["nodes"][0]), (high, device["nodes"][1])]
     channels.append(resistor_terminals)
-    for row in rows:
-        channels.append(row.gate_terminals())
-        channels.append(row.drain_terminals())
+    for step, group in sequence:
+        if step == "gate":
+            channels.append([t for row in group for t in row.gate_terminals()])
+        elif step == "drain":
+            channels.append([t for row in group for t in row.drain_terminals()])
 
     # spines, one per net that leaves its channel
     uses = {}
@@ -482,25 +505,40 @@ def draw(ports, devices):
     y = max(tracks.values()) + BUS / 2 + CHANNEL_MARGIN
     tap_rows = []
     nwell_bottom = None
-    for index, row in enumerate(rows):
-        gate_terms, drain_terms = channels[1 + 2 * index], channels[2 + 2 * index]
-        tap_rows.append((row.kind, y))
-        if row.kind == "pmos" and nwell_bottom is None:
-            nwell_bottom = y - NWELL_DIFF
-        y += TAP + CHANNEL_MARGIN
-        gate_tracks = track_plan(gate_terms, y, TRACK_PITCH)
-        y = max(gate_tracks.values()) + HEAD + 0.75
-        row.y0 = snap(y)
-        y = row.y0 + row.height
-        if row.kind == "nmos":
-            # a second p-tap right above the row, since the tall replica
-            # devices and the wide channel put the next tap out of reach
-            tap_rows.append(("nmos", snap(y + TAP_GAP)))
-            y += TAP_GAP + TAP
-        y += FIRST_TRACK
-        drain_tracks = track_plan(drain_terms, y, TRACK_PITCH)
-        y = max(drain_tracks.values()) + BUS / 2 + CHANNEL_MARGIN
-        plans += [gate_tracks, drain_tracks]
+    gate_plan, drain_plan = {}, {}
+    channel = 1
+    for index, (step, item) in enumerate(sequence):
+        following = sequence[index + 1][0] if index + 1 < len(sequence) else None
+        if step == "tap":
+            tap_rows.append((item.kind, snap(y)))
+            if item.kind == "pmos" and nwell_bottom is None:
+                nwell_bottom = y - NWELL_DIFF
+            y += TAP + CHANNEL_MARGIN
+        elif step == "cover":
+            y_tap = snap(item.y0 + item.height + TAP_GAP)
+            tap_rows.append((item.kind, y_tap))
+            y = y_tap + TAP + FIRST_TRACK
+        elif step == "row":
+            if item.flip:
+                item.y0 = snap(y)
+            y = item.y0 + item.height
+            if not item.flip:
+                y += FIRST_TRACK
+        else:
+            if step == "gate" and item[0].flip:
+                y += HEAD + 0.75
+            tracks = track_plan(channels[channel], y, TRACK_PITCH)
+            plans.append(tracks)
+            last = max(tracks.values())
+            for row in item:
+                (gate_plan if step == "gate" else drain_plan)[id(row)] = tracks
+            if step == "gate" and not item[0].flip:
+                item[0].y0 = snap(last + HEAD + 0.75)
+            elif following == "row":
+                y = last + FIRST_TRACK
+            else:
+                y = last + BUS / 2 + CHANNEL_MARGIN
+            channel += 1
     top = y
 
     # resistors
@@ -520,20 +558,18 @@ def draw(ports, devices):
            res_right - RES_MARKER + RES_NPC, res_top - RES_MARKER + RES_NPC)
 
     # transistor rows and their taps
-    for index, row in enumerate(rows):
-        draw_row(d, row, plans[1 + 2 * index], plans[2 + 2 * index])
+    for row in rows:
+        draw_row(d, row, gate_plan[id(row)], drain_plan[id(row)])
 
-    # unit drains straight up to their cascodes, narrow enough to pass the
+    # unit drains straight to their cascodes, narrow enough to pass the
     # cascode gate contacts
-    for below, above in zip(rows, rows[1:]):
-        if not below.strap_up:
-            continue
-        upper = dict(above.local_columns())
-        for x, net in below.local_columns():
-            if upper.get(x) != net:
-                sys.exit(f"hm_bias.py: {net} at x = {x} has no cascode above it")
-            d.rect("met1", x - UNIT_STRAP / 2, local_end(below, below.height),
-                   x + UNIT_STRAP / 2, local_end(above, above.height))
+    for unit_row, cascode_row in zip(units, cascodes):
+        cascode_columns = dict(cascode_row.local_columns())
+        for x, net in unit_row.local_columns():
+            if cascode_columns.get(x) != net:
+                sys.exit(f"hm_bias.py: {net} at x = {x} has no cascode beside it")
+            d.rect("met1", x - UNIT_STRAP / 2, local_end(unit_row, unit_row.height),
+                   x + UNIT_STRAP / 2, local_end(cascode_row, cascode_row.height))
     for kind, y_tap in tap_rows:
         net = "VSS" if kind == "nmos" else "VDD"
         x0 = min(r.left for r in rows) - 0.3
@@ -573,7 +609,7 @@ def draw(ports, devices):
 
     # capacitors, stacked beside the spines
     x_cap = snap(max(spine_x.values()) + SPINE_PITCH + CAP_GAP + CAP_TAB)
-    y_cap = plans[1][min(plans[1], key=plans[1].get)]
+    y_cap = min(plans[1].values())
     for name in CAPACITORS:
         device = devices[name]
         top_net, bottom_net = device["nodes"]

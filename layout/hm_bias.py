@@ -25,7 +25,7 @@ OUTPUT = Path("build/layout/hm_bias.gds")
 # ----------------------------------------------------------------------------
 
 # PMOS current units and their cascodes in a two-row common centroid.
-# Each letter is a group of units; the second row is the first turned
+# Each letter is a group of units. The second row is the first turned
 # through 180 degrees, and X marks the one place where an odd unit of
 # Ib1 faces an odd unit of the replica input current.
 UNIT_ROW = "CBCACBCDXECBCACBC"
@@ -39,9 +39,8 @@ GROUPS = {
 }
 PROBE = "XMPPR"                       # beside the array, past the dummy
 
-# other devices, left to right; rows run from the bottom up, and the
-# reference amplifier, the switch on G and the IN clamp sit nearest the
-# buses
+# Other devices, left to right, in rows from the bottom up. The reference
+# amplifier, the switch on G and the IN clamp sit nearest the buses.
 NMOS_ROWS = [
     ["XMREPB", "XMREPM", "XMINVN", "XMOFFREF", "XMOFFNB", "XMOFFVC", "XMOFFCP", "XMAIN",
      "XMAS", "XMASL", "XMNPR", "XMNCB", "XMREF", "XMCOPY", "XMTAIL", "XMIN1", "XMIN2",
@@ -179,7 +178,7 @@ def array_slots(devices):
 # ----------------------------------------------------------------------------
 
 class Row:
-    """One row of transistors, gates contacted below, diffusion strapped above."""
+    """One row of transistors, gates contacted below and diffusion strapped above."""
 
     def __init__(self, kind, y0, height, local=(), flip=False):
         self.kind, self.y0, self.height = kind, y0, height
@@ -461,7 +460,7 @@ def draw(ports, devices):
         lines.append(placed_line)
 
     # terminals of every channel, from the bottom up
-    channels = []                     # (terminals, first track, step)
+    channels = []
     resistor_terminals = []
     for placed_line in lines:
         for name, x, device in placed_line:

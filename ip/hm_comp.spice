@@ -90,21 +90,4 @@ XMGU     stage    EN       VDD      VDD    sky130_fd_pr__pfet_01v8      w=0.5  l
 XMINV_N  COMP     stage    VSS      VSS    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ low trip point speeds the slow stage edge
 XMINV_P  COMP     stage    VDD      VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives one inv_2
 
-* wire loads
-CW1      gate_n   VSS      3f
-CW2      pbias    VSS      3f
-CW3      pcas     VSS      2f
-CW4      ncas     VSS      2f
-CW5      tail_n   VSS      2f
-CW6      tail_p   VSS      2f
-CW7      top_p    VSS      3f
-CW8      top_m    VSS      3f
-CW9      bottom_p VSS      3f
-CW10     bottom_m VSS      3f
-CW11     mirror   VSS      2f
-CW12     sum_out  VSS      3f
-CW13     stage    VSS      2f
-CW14     EN_B     VSS      2f
-CW15     COMP     VSS      2f
-
 .ends hm_comp

@@ -143,3 +143,28 @@ class Drawing:
     def npc(self, x0, x1, y):
         self.rect("npc", x0 - NPC_LICON, y - CONT / 2 - NPC_LICON,
                   x1 + NPC_LICON, y + CONT / 2 + NPC_LICON)
+
+
+# ----------------------------------------------------------------------------
+# Wells, threshold implant and upper metal
+# ----------------------------------------------------------------------------
+
+# From the drc section of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+NWELL_ENCLOSURE = 0.18    # diff/tap.8, diff/tap.10
+NWELL_SPACE     = 1.27    # nwell.2a
+NDIFF_NWELL     = 0.34    # diff/tap.9
+LVTN_ENCLOSURE  = 0.18    # lvtn.4b
+LVTN_FET_SPACE  = 0.415   # lvtn.3b
+VIA2            = 0.20    # via2.1a
+VIA2_SIDE       = 0.04    # via2.4
+VIA2_END        = 0.085   # via2.4a
+M3_VIA2         = 0.065   # met3.4
+M3_WIDTH        = 0.30    # met3.1
+M3_SPACE        = 0.30    # met3.2
+
+
+def via2(d, x, y):
+    """Via from a horizontal metal2 bus up to a vertical metal3 trunk."""
+    d.square("via2", x, y, VIA2)
+    d.rect("met3", x - VIA2 / 2 - M3_VIA2, y - VIA2 / 2 - M3_VIA2,
+           x + VIA2 / 2 + M3_VIA2, y + VIA2 / 2 + M3_VIA2)

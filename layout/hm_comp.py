@@ -27,7 +27,9 @@ OUTPUT = Path("build/layout/hm_comp.gds")
 # two tiers that share fast nets lie next to each other. Each segment gives
 # its well, alignment and pattern. A token names a group of units (the
 # instance name without its leading XM and trailing unit letter) and takes the
-# next unit of that group; "-" is a dummy sized as its neighbour.
+# next unit of that group; "-" is a dummy sized as its neighbour. A unit
+# marked "^" takes its gate contact on the source and drain side, and one
+# marked "~" swaps the sides, so that a fast net stays in the middle bands.
 TIERS = [
     ("up",   [("sub",    "centre", "NCD PCN BN NCO SW_D SW_N EN_N")]),
     ("down", [("well",   "centre", "NCP BP BP PCU BPU EN_P PCD SW_P")]),
@@ -36,10 +38,10 @@ TIERS = [
               ("well",   "right",  "TP")]),
     ("down", [("sub",    "centre", "- DM DP -")]),
     ("up",   [("sub",    "centre", "- KP KM -"),
-              ("sub",    "right",  "LN OD GN")]),
+              ("sub",    "right",  "LN OD GN^")]),
     ("down", [("well",   "centre", "- CP CM -"),
-              ("well",   "right",  "LP GP GU INV_P"),
-              ("sub",    "right",  "INV_N")]),
+              ("well",   "right",  "LP GP GU INV_P~"),
+              ("sub",    "right",  "INV_N~")]),
     ("down", [("well",   "centre", "- UM UP UM UP UM UP -")]),
     ("up",   [("well",   "centre", "- UP UM UP UM UP UM -")]),
     ("down", [("sub",    "centre", "- IN2 IN1 -")]),
@@ -71,6 +73,7 @@ MERGED_GAP = 0.30                     # tap to tap, one well
 TAP_WIDTH = CONT + 2 * TAP_LICON
 TAP_GAP = 0.40                        # unit to tap, implants abutting
 GATE_CONTACT = 0.40                   # diffusion edge to the gate contact row
+INNER_GATE_LENGTH = 0.50              # shortest gate contacted between its own straps
 STRAP = CONT + 0.06                   # li over a row of gate contacts
 BUS = VIA2 + 2 * VIA2_SIDE             # metal2 track width
 BUS_PITCH = 0.60                      # wider than the rules, for less coupling
@@ -80,6 +83,7 @@ GATE_EXIT = 0.55                      # gate contact to the first track
 ROW_GAP = 0.60                        # last track of a row to the next row
 TRUNK = VIA2 + 2 * M3_VIA2            # metal3 trunk width
 TRUNK_PITCH = 0.70
+FAST_PITCH = 1.40                     # from a fast trunk to any other
 TRUNK_STEP = 0.05
 TRUNK_TRIES = 400
 
@@ -131,13 +135,21 @@ def assign(devices):
             slots = []
             for token in pattern.split():
                 if token == "-":
-                    slots.append({"dummy": True})
+                    slots.append({"dummy": True, "gate_inner": False, "sd_inner": True})
                     continue
+                mark = token[-1] if token[-1] in "^~" else ""
+                token = token.rstrip("^~")
+                if mark and len(left.get(token, [])) > 1:
+                    sys.exit(f"hm_comp.py: {token} has matched units, which keep one side")
                 names = left.get(token)
                 if not names:
                     sys.exit(f"hm_comp.py: tier {number} wants a unit of {token}, "
                              f"which the schematic does not hold")
-                unit = dict(devices[names.pop(0)], dummy=False)
+                unit = dict(devices[names.pop(0)], dummy=False, gate_inner=bool(mark),
+                            sd_inner=mark != "~")
+                if mark == "^" and unit["l"] < INNER_GATE_LENGTH:
+                    sys.exit(f"hm_comp.py: {unit['name']} is too short for its gate contact "
+                             f"among its own source and drain straps")
                 if unit["body"] != body or unit["pmos"] != (well != "sub"):
                     sys.exit(f"hm_comp.py: {unit['name']} has body {unit['body']}, "
                              f"not that of its segment in tier {number}")
@@ -239,9 +251,11 @@ def contacts(tiers):
         for segment in tier["segments"]:
             for slot in segment["slots"]:
                 slot["gate_x"] = snap(slot["x0"] + SD + slot["l"] / 2)
-                for band, net, x in ((tier["sd_band"], slot["source"], slot["x0"] + SD / 2),
-                                     (tier["sd_band"], slot["drain"], slot["x1"] - SD / 2),
-                                     (tier["gate_band"], slot["gate"], slot["gate_x"])):
+                slot["sd_band"] = tier["sd_band"] if slot["sd_inner"] else tier["gate_band"]
+                slot["gate_band"] = tier["sd_band"] if slot["gate_inner"] else tier["gate_band"]
+                for band, net, x in ((slot["sd_band"], slot["source"], slot["x0"] + SD / 2),
+                                     (slot["sd_band"], slot["drain"], slot["x1"] - SD / 2),
+                                     (slot["gate_band"], slot["gate"], slot["gate_x"])):
                     bands.setdefault(band, {}).setdefault(net, []).append(snap(x))
             for x0 in segment["taps"]:
                 bands[tier["sd_band"]].setdefault(segment["body"], []).append(
@@ -271,24 +285,29 @@ def place_trunks(bands, axis):
         for attempt in range(TRUNK_TRIES):
             offset = ((attempt + 1) // 2) * TRUNK_STEP * (1 if attempt % 2 else -1)
             x = snap(goal + offset)
-            if all(abs(x - other) >= TRUNK_PITCH or high < bottom or low > top
-                   for other, bottom, top in taken):
+            if all(abs(x - other) >= (TRUNK_PITCH if not (fast or net in FAST) else FAST_PITCH)
+                   or high < bottom or low > top
+                   for other, bottom, top, fast in taken):
                 break
         else:
             sys.exit(f"hm_comp.py: no room for the trunk of {net}")
-        taken.append((x, low, high))
+        taken.append((x, low, high, net in FAST))
         trunks[net] = x
     return trunks
 
 
 def pack(bands, trunks):
-    """Nets of a band whose tracks do not overlap share a level; level 0 is nearest the diffusion."""
+    """Nets of a band whose tracks do not overlap share a level; level 0 is nearest the
+    diffusion and goes to the fast nets first."""
     reach = max(VIA / 2 + VIA_END, VIA2 / 2 + VIA2_END)
     levels, spans = {}, {}
     for band, nets in bands.items():
         ends = []
         levels[band] = {}
-        for net in sorted(nets, key=lambda n: min(nets[n] + [trunks.get(n, 1e9)])):
+        def order(net):
+            return (net not in FAST, min(nets[net] + [trunks.get(net, 1e9)]))
+
+        for net in sorted(nets, key=order):
             xs = nets[net] + ([trunks[net]] if net in trunks else [])
             left, right = snap(min(xs) - reach), snap(max(xs) + reach)
             spans[(band, net)] = (left, right)
@@ -354,31 +373,41 @@ def draw_segment(d, tier, segment, track_y):
         # source on the left, drain on the right
         for x, net in ((slot["x0"] + SD / 2, slot["source"]),
                        (slot["x1"] - SD / 2, slot["drain"])):
-            track = track_y[tier["sd_band"]][net]
+            track = track_y[slot["sd_band"]][net]
             d.column(x, bottom, top, track)
             d.via(x, track)
 
-        # gate out to its contact row
+        # gate out to its contact row, or in among the straps to a contact of its own
         gate_x = slot["gate_x"]
         half_length = slot["l"] / 2
-        far = top + POLY_ENDCAP if up else bottom - POLY_ENDCAP
-        d.rect("poly", gate_x - half_length, yc + outward * pad, gate_x + half_length, far)
+        if slot["gate_inner"]:
+            edge, side = (top, 1) if up else (bottom, -1)
+            y_gate = snap(edge + side * GATE_CONTACT)
+            far = bottom - POLY_ENDCAP if up else top + POLY_ENDCAP
+        else:
+            y_gate, side = yc, outward
+            far = top + POLY_ENDCAP if up else bottom - POLY_ENDCAP
+        d.rect("poly", gate_x - half_length, y_gate + side * pad, gate_x + half_length, far)
         if slot["l"] < CONT + 2 * POLY_LICON_SIDE:
             head = CONT / 2 + POLY_LICON_SIDE
-            d.rect("poly", gate_x - head, yc - pad, gate_x + head, yc + pad)
-            half = d.poly_contacts(gate_x, yc, CONT + 2 * POLY_LICON_SIDE)
+            d.rect("poly", gate_x - head, y_gate - pad, gate_x + head, y_gate + pad)
+            half = d.poly_contacts(gate_x, y_gate, CONT + 2 * POLY_LICON_SIDE)
         else:
-            half = d.poly_contacts(gate_x, yc, slot["l"])
-        contacts.append((gate_x - half, gate_x + half))
-        d.rect("li", gate_x - half - LI_LICON, yc - STRAP / 2, gate_x + half + LI_LICON,
-               yc + STRAP / 2)
-        d.square("mcon", gate_x, yc, CONT)
-        track = track_y[tier["gate_band"]][slot["gate"]]
+            half = d.poly_contacts(gate_x, y_gate, slot["l"])
+        if slot["gate_inner"]:
+            d.npc(gate_x - half, gate_x + half, y_gate)
+        else:
+            contacts.append((gate_x - half, gate_x + half))
+        d.rect("li", gate_x - half - LI_LICON, y_gate - STRAP / 2, gate_x + half + LI_LICON,
+               y_gate + STRAP / 2)
+        d.square("mcon", gate_x, y_gate, CONT)
+        track = track_y[slot["gate_band"]][slot["gate"]]
         d.rect("met1", gate_x - STRIP / 2, track, gate_x + STRIP / 2,
-               yc - outward * (CONT / 2 + M1_MCON))
+               y_gate - side * (CONT / 2 + M1_MCON))
         d.via(gate_x, track)
 
-    d.npc(min(c[0] for c in contacts), max(c[1] for c in contacts), yc)
+    if contacts:
+        d.npc(min(c[0] for c in contacts), max(c[1] for c in contacts), yc)
 
     # implant and threshold marker over runs of like units
     implant = "psdm" if slots[0]["pmos"] else "nsdm"

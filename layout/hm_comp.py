@@ -13,7 +13,8 @@ from sky130 import (CONT, STRIP, DIFF_SPACE, IMPLANT, LI_LICON, LVTN_ENCLOSURE, 
                     M3_SPACE, M3_VIA2, METAL_SPACE, M1_MCON, NPC_LICON,
                     NWELL_ENCLOSURE, POLY_ENDCAP, POLY_LICON, POLY_LICON_SIDE,
                     TAP_LICON, VIA, VIA2, VIA2_END, VIA_END, DIFF_LICON, LICON_GATE,
-                    LICON_SPACE, VIA2_SIDE, Drawing, ceil_to, snap, spread, via2)
+                    LICON_SPACE, VIA2_SIDE, Drawing, ceil_to, end_column, snap, spread,
+                    via2)
 
 SCHEMATIC = Path("ip/hm_comp.spice")
 OUTPUT = Path("build/layout/hm_comp.gds")
@@ -33,20 +34,20 @@ OUTPUT = Path("build/layout/hm_comp.gds")
 TIERS = [
     ("up",   [("sub",    "centre", "NCD PCN BN NCO SW_D SW_N EN_N")]),
     ("down", [("well",   "centre", "NCP BP BP PCU BPU EN_P PCD SW_P")]),
-    ("up",   [("tail_p", "centre", "- IP2 IP1 -")]),
-    ("up",   [("tail_p", "centre", "- IP1 IP2 -"),
-              ("well",   "right",  "TP")]),
     ("down", [("sub",    "centre", "- DM DP -")]),
     ("up",   [("sub",    "centre", "- KP KM -"),
               ("sub",    "right",  "LN OD GN^")]),
     ("down", [("well",   "centre", "- CP CM -"),
               ("well",   "right",  "LP GP GU INV_P~"),
               ("sub",    "right",  "INV_N~")]),
+    ("down", [("sub",    "left",   "TN"),
+              ("sub",    "centre", "- IN2 IN1 -"),
+              ("tail_p", "right",  "- IP2 IP1 -")]),
+    ("up",   [("sub",    "centre", "- IN1 IN2 -"),
+              ("tail_p", "right",  "- IP1 IP2 -"),
+              ("well",   "right",  "TP")]),
     ("down", [("well",   "centre", "- UM UP UM UP UM UP -")]),
-    ("up",   [("well",   "centre", "- UP UM UP UM UP UM -")]),
-    ("down", [("sub",    "centre", "- IN2 IN1 -")]),
-    ("down", [("sub",    "centre", "- IN1 IN2 -"),
-              ("sub",    "right",  "TN")]),
+    ("down", [("well",   "centre", "- UP UM UP UM UP UM -")]),
 ]
 
 # Input trunks are held apart, off the cell axis, to keep INP and INN from
@@ -78,8 +79,8 @@ STRAP = CONT + 0.06                   # li over a row of gate contacts
 BUS = VIA2 + 2 * VIA2_SIDE             # metal2 track width
 BUS_PITCH = 0.60                      # wider than the rules, for less coupling
 TRACK_END_GAP = 0.50                  # tracks that share a level
-EXIT = 0.55                           # diffusion top to the first track
-GATE_EXIT = 0.55                      # gate contact to the first track
+EXIT = 0.45                           # diffusion edge to the first track
+GATE_EXIT = 0.45                      # gate contact to the first track
 ROW_GAP = 0.60                        # last track of a row to the next row
 TRUNK = VIA2 + 2 * M3_VIA2            # metal3 trunk width
 TRUNK_PITCH = 0.70
@@ -243,20 +244,38 @@ def arrange(tiers):
 
 
 def contacts(tiers):
-    """x of every contact by band and net; band 2k lies below tier k, 2k + 1 above."""
+    """x of every contact by band and net; band 2k lies below tier k, 2k + 1 above.
+
+    Where a tier that faces up lies under one that faces down, a column of the
+    upper tier that stands over a column of the same net drops straight to the
+    lower one's track and adds no track of its own."""
     bands = {}
     for number, tier in enumerate(tiers):
         below, above = 2 * number, 2 * number + 1
         tier["gate_band"], tier["sd_band"] = (below, above) if tier["up"] else (above, below)
+        lower = tiers[number - 1] if number else None
+        facing = lower is not None and lower["up"] and not tier["up"]
+        standing = {}
+        if facing:
+            for segment in lower["segments"]:
+                for slot in segment["slots"]:
+                    if slot["sd_inner"]:
+                        standing[snap(slot["x0"] + SD / 2)] = slot["source"]
+                        standing[snap(slot["x1"] - SD / 2)] = slot["drain"]
         for segment in tier["segments"]:
             for slot in segment["slots"]:
                 slot["gate_x"] = snap(slot["x0"] + SD + slot["l"] / 2)
                 slot["sd_band"] = tier["sd_band"] if slot["sd_inner"] else tier["gate_band"]
                 slot["gate_band"] = tier["sd_band"] if slot["gate_inner"] else tier["gate_band"]
+                slot["drops"] = set()
                 for band, net, x in ((slot["sd_band"], slot["source"], slot["x0"] + SD / 2),
                                      (slot["sd_band"], slot["drain"], slot["x1"] - SD / 2),
                                      (slot["gate_band"], slot["gate"], slot["gate_x"])):
-                    bands.setdefault(band, {}).setdefault(net, []).append(snap(x))
+                    x = snap(x)
+                    if band == tier["sd_band"] == below and standing.get(x) == net and net in FAST:
+                        slot["drops"].add(x)
+                        continue
+                    bands.setdefault(band, {}).setdefault(net, []).append(x)
             for x0 in segment["taps"]:
                 bands[tier["sd_band"]].setdefault(segment["body"], []).append(
                     snap(x0 + TAP_WIDTH / 2))
@@ -373,8 +392,9 @@ def draw_segment(d, tier, segment, track_y):
         # source on the left, drain on the right
         for x, net in ((slot["x0"] + SD / 2, slot["source"]),
                        (slot["x1"] - SD / 2, slot["drain"])):
-            track = track_y[slot["sd_band"]][net]
-            d.column(x, bottom, top, track)
+            band = slot["sd_band"] - 1 if snap(x) in slot["drops"] else slot["sd_band"]
+            track = track_y[band][net]
+            end_column(d, x, bottom, top, track)
             d.via(x, track)
 
         # gate out to its contact row, or in among the straps to a contact of its own
@@ -434,7 +454,7 @@ def draw_segment(d, tier, segment, track_y):
         d.rect("nsdm" if ntap else "psdm", x0 - IMPLANT, bottom - IMPLANT,
                x0 + TAP_WIDTH + IMPLANT, top + IMPLANT)
         x = x0 + TAP_WIDTH / 2
-        d.column(x, bottom, top, track)
+        end_column(d, x, bottom, top, track)
         d.via(x, track)
 
     segment["tap_span"] = (bottom, top)

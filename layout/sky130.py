@@ -168,3 +168,19 @@ def via2(d, x, y):
     d.square("via2", x, y, VIA2)
     d.rect("met3", x - VIA2 / 2 - M3_VIA2, y - VIA2 / 2 - M3_VIA2,
            x + VIA2 / 2 + M3_VIA2, y + VIA2 / 2 + M3_VIA2)
+
+
+def end_column(d, x, y0, y1, reach):
+    """Diffusion contacts from y0 to y1 under li, with one mcon and metal1 only at
+    the end that faces reach, which keeps metal1 off the length of the device."""
+    licons = spread(y0 + DIFF_LICON, y1 - DIFF_LICON, CONT, CONT + LICON_SPACE)
+    for y in licons:
+        d.square("licon", x, y, CONT)
+    bottom = licons[0] - CONT / 2 - LI_LICON
+    top = licons[-1] + CONT / 2 + LI_LICON
+    d.rect("li", x - CONT / 2, bottom, x + CONT / 2, top)
+    y = licons[-1] if reach >= top else licons[0]
+    d.square("mcon", x, y, CONT)
+    low, high = sorted((y, reach))
+    d.rect("met1", x - STRIP / 2, low - CONT / 2 - M1_MCON, x + STRIP / 2,
+           high + CONT / 2 + M1_MCON)

@@ -2,19 +2,16 @@
 # hm_comp.py: draws the comparator from its schematic
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sky130 import (CONT, STRIP, DIFF_SPACE, IMPLANT, LI_LICON, LVTN_ENCLOSURE,  # noqa: E402
-                    M3_SPACE, M3_VIA2, METAL_SPACE, M1_MCON, NPC_LICON,
-                    NWELL_ENCLOSURE, POLY_ENDCAP, POLY_LICON, POLY_LICON_SIDE,
-                    TAP_LICON, VIA, VIA2, VIA2_END, VIA_END, DIFF_LICON, LICON_GATE,
-                    LICON_SPACE, VIA2_SIDE, Drawing, ceil_to, end_column, snap, spread,
-                    via2)
+from sky130 import (CONT, DIFF_LICON, IMPLANT, LI_LICON, LICON_GATE,  # noqa: E402
+                    LVTN_ENCLOSURE, M1_MCON, M3_VIA2, NWELL_ENCLOSURE, POLY_ENDCAP,
+                    POLY_LICON, POLY_LICON_SIDE, STRIP, TAP_LICON, VIA, VIA2, VIA2_END,
+                    VIA2_SIDE, VIA_END, Drawing, ceil_to, end_column, snap, via2)
 
 SCHEMATIC = Path("ip/hm_comp.spice")
 OUTPUT = Path("build/layout/hm_comp.gds")
@@ -50,8 +47,7 @@ TIERS = [
     ("down", [("well",   "centre", "- UP UM UP UM UP UM -")]),
 ]
 
-# Input trunks are held apart, off the cell axis, to keep INP and INN from
-# coupling along the full height of the cell.
+# The input trunks are held apart, a little off the axis of the quads.
 PINNED = {"INP": -3.0, "INN": 3.0}
 
 # Trunks of the fast nets are placed first, nearest their contacts.
@@ -79,9 +75,8 @@ STRAP = CONT + 0.06                   # li over a row of gate contacts
 BUS = VIA2 + 2 * VIA2_SIDE             # metal2 track width
 BUS_PITCH = 0.60                      # wider than the rules, for less coupling
 TRACK_END_GAP = 0.50                  # tracks that share a level
-EXIT = 0.45                           # diffusion edge to the first track
-GATE_EXIT = 0.45                      # gate contact to the first track
-ROW_GAP = 0.60                        # last track of a row to the next row
+EXIT = 0.35                           # diffusion edge to the first track
+GATE_EXIT = 0.35                      # gate contact to the first track
 TRUNK = VIA2 + 2 * M3_VIA2            # metal3 trunk width
 TRUNK_PITCH = 0.70
 FAST_PITCH = 1.40                     # from a fast trunk to any other
@@ -288,12 +283,12 @@ def place_trunks(bands, axis):
     for band, nets in bands.items():
         for net, xs in nets.items():
             spans.setdefault(net, []).append((band, xs))
-    trunks = {}
-    taken = []
     def rank(net):
         bands = [band for band, _ in spans[net]]
         return (FAST.index(net) if net in FAST else len(FAST), min(bands) - max(bands))
 
+    trunks = {}
+    taken = []
     for net in sorted(spans, key=rank):
         if len(spans[net]) < 2:
             continue
@@ -304,7 +299,7 @@ def place_trunks(bands, axis):
         for attempt in range(TRUNK_TRIES):
             offset = ((attempt + 1) // 2) * TRUNK_STEP * (1 if attempt % 2 else -1)
             x = snap(goal + offset)
-            if all(abs(x - other) >= (TRUNK_PITCH if not (fast or net in FAST) else FAST_PITCH)
+            if all(abs(x - other) >= (FAST_PITCH if fast or net in FAST else TRUNK_PITCH)
                    or high < bottom or low > top
                    for other, bottom, top, fast in taken):
                 break
@@ -323,10 +318,8 @@ def pack(bands, trunks):
     for band, nets in bands.items():
         ends = []
         levels[band] = {}
-        def order(net):
-            return (net not in FAST, min(nets[net] + [trunks.get(net, 1e9)]))
-
-        for net in sorted(nets, key=order):
+        order = sorted(nets, key=lambda n: (n not in FAST, min(nets[n] + [trunks.get(n, 1e9)])))
+        for net in order:
             xs = nets[net] + ([trunks[net]] if net in trunks else [])
             left, right = snap(min(xs) - reach), snap(max(xs) + reach)
             spans[(band, net)] = (left, right)
@@ -363,7 +356,7 @@ def stack(tiers, levels):
             base = snap(tier["y_contact"] + GATE_EXIT)
         count = max(levels[above].values()) + 1
         band_y[above] = [snap(base + level * BUS_PITCH) for level in range(count)]
-        y = snap(band_y[above][-1] + BUS_PITCH + ROW_GAP)
+        y = snap(band_y[above][-1] + BUS_PITCH)
     return {band: {net: band_y[band][level] for net, level in nets.items()}
             for band, nets in levels.items()}
 

@@ -255,3 +255,38 @@ def cap_mim(d, x, y, width, length, tab):
     d.rect("met4", pad_x - VIA3 / 2 - M4_VIA3 - 0.035, bottom - 0.65,
            pad_x + VIA3 / 2 + M4_VIA3 + 0.035, bottom + 0.65)
     return y + length - 1.0, bottom
+
+
+# ----------------------------------------------------------------------------
+# Wells, threshold implant and metal3 trunks
+# ----------------------------------------------------------------------------
+# More of the drc section of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+NWELL_SPACE     = 1.27    # nwell.2a
+NDIFF_NWELL     = 0.34    # diff/tap.9
+LVTN_FET_SPACE  = 0.415   # lvtn.3b
+VIA2_SIDE       = 0.04    # via2.4
+VIA2_END        = 0.085   # via2.4a
+M3_WIDTH        = 0.30    # met3.1
+
+
+def via2(d, x, y):
+    """Via from a horizontal metal2 bus up to a vertical metal3 trunk."""
+    d.square("via2", x, y, VIA2)
+    d.rect("met3", x - VIA2 / 2 - M3_VIA2, y - VIA2 / 2 - M3_VIA2,
+           x + VIA2 / 2 + M3_VIA2, y + VIA2 / 2 + M3_VIA2)
+
+
+def end_column(d, x, y0, y1, reach):
+    """Diffusion contacts from y0 to y1 under li, with one mcon and metal1 only at
+    the end that faces reach, which keeps metal1 off the length of the device."""
+    licons = spread(y0 + DIFF_LICON, y1 - DIFF_LICON, CONT, CONT + LICON_SPACE)
+    for y in licons:
+        d.square("licon", x, y, CONT)
+    bottom = licons[0] - CONT / 2 - LI_LICON
+    top = licons[-1] + CONT / 2 + LI_LICON
+    d.rect("li", x - CONT / 2, bottom, x + CONT / 2, top)
+    y = licons[-1] if reach >= top else licons[0]
+    d.square("mcon", x, y, CONT)
+    low, high = sorted((y, reach))
+    d.rect("met1", x - STRIP / 2, low - CONT / 2 - M1_MCON, x + STRIP / 2,
+           high + CONT / 2 + M1_MCON)

@@ -561,3 +561,69 @@ so its length cannot widen the window. The fix is an offset that does not
 follow the resistor corner, for example a drop set by a resistor current
 that is itself referred to a res_high_po. It has not been made, and the
 case is listed in signoff/pending.
+
+27. Latch-up spacing in the bias cell's replica row
+---------------------------------------------------
+
+The first drawing of hm_bias had its only p-tap below the NMOS row, and
+the routing channel above it is about 11 um tall. Magic's LU.2 rule (N-diff
+more than 15 um from a P-tap) then flagged the top of the 13.25 um wide
+XMREPB. A p-tap stripe now runs directly above the NMOS row.
+
+28. Shared unit nodes in the bias cell
+--------------------------------------
+
+The schematic joined the sources of every cascode of one group on one node
+(SREF, SIB1, SIB2, SRG, SRI). The drawing straps each PMOS unit straight to
+its own cascode, and LVS then found 76 pfet_01v8 in the layout against 18
+merged devices in the schematic. Shared nodes would also need long tracks
+across the array, and the first cut gave SREF 72 fF of wiring. Each unit
+now drives its own cascode through its own node in the schematic too
+(SREF1 to SREF4, SIB1_1 to SIB1_9 and so on). No nominal figure moved in
+any printed digit, and the netlist order of the devices is unchanged.
+
+29. Bias loop damping lost to wiring
+------------------------------------
+
+On the first drawing of hm_bias the overshoot of Ib2 after a 5 % IREF step
+rose from 66 to 97 % and an undershoot of 3.2 % appeared at tt, with
+ringing near 25 MHz. COPY carried 66 fF of wiring against the 5 fF
+estimate, SREF 72 fF, and 15 fF coupled COPY to SREF. The units are now
+strapped straight to their cascodes (note 28), COPY and LOAD have a free
+track beside them, and the reference amplifier sits beside the buses. The
+overshoot is 80 to 87 % with no undershoot at any corner, against the
+bias_loop_stability row of 10 % undershoot.
+
+30. G and X2 routes of the drawn bias cell
+------------------------------------------
+
+On the first drawing of hm_bias, delay_low_threshold read 15.08 ns at
+ff_hot with the other leaves as schematics, with 63 fF of wiring on IB1 (G)
+and 53 fF on IB2 (X2). Deleting extracted capacitors one group at a time in
+a scratch copy of the range deck showed that coupling from G to X2 costs
+about 16 ps/fF, against 7 ps/fF for G to ground and 4 ps/fF for X2 to
+ground. G and X2 now run on metal4 at opposite ends of each channel, the
+vertical bus of X2 sits on the far side of the array and the unit columns
+are li only. IB1 carries 26.7 fF and IB2 29.0 fF, with 3.8 fF between
+them, and the range deck read 14.96 ns at ff_hot.
+
+31. Comparator wiring far above its estimates
+---------------------------------------------
+
+The first drawing of hm_comp stacked ten full-width rows, 110 um tall.
+Trunks crossed the tall input quads, INP and INN ran side by side for
+90 um (11 fF between them), metal1 covered every contact column and the
+gain stage was spread over a whole row. sum_out and stage carried 13 fF
+each, and comparator_delay_high read 6.12 ns at tt against 3.72 ns on the
+schematic. The cell now uses facing tiers with the two quads side by side,
+the fast trunks placed first with 1.4 um to any other, metal1 only at the
+end of each contact column, and columns of one net joined straight across
+facing tiers. comparator_delay_high reads 4.56 ns at tt.
+
+32. Implant and via2 rules in the comparator
+--------------------------------------------
+
+KLayout's psdm.1 and nsdm.1 fired where the tap implants of two
+neighbouring segments on one well ended 0.05 um apart, so the implant and
+the n-well are now bridged across such gaps. A metal2 track of 0.26 um gave
+via2.4 errors in both decks, so tracks are 0.28 um wide.

@@ -33,7 +33,7 @@ XMNCO    ncas     EN_B     VSS      VSS    sky130_fd_pr__nfet_01v8      w=0.5  l
 * The PMOS tail is a high-overdrive lvt device, so its current falls away as
 * tail_p nears VDD at the top of the range. A stiff source there would feed
 * the INN device when INN steps 0.4 V down and charge bottom_m toward VDD.
-XMTN     tail_n   gate_n   VSS      VSS    sky130_fd_pr__nfet_01v8      w=2.2  l=1    ad=0.638 as=0.638 pd=4.98  ps=4.98  $ 11 uA, below the 15 uA fold sources
+XMTN     tail_n   gate_n   VSS      VSS    sky130_fd_pr__nfet_01v8      w=2.6  l=1    ad=0.754 as=0.754 pd=5.78  ps=5.78  $ 13 uA for pair gm near VDD, 2 uA under the fold sources
 XMTP     tail_p   pcas     VDD      VDD    sky130_fd_pr__pfet_01v8_lvt  w=1.85 l=2    ad=0.537 as=0.537 pd=4.28  ps=4.28  $ 8 uA at 0.45 V, mirrors XMPCD
 
 * NMOS input pair, two units each for a common-centroid quad
@@ -78,16 +78,16 @@ XMDM     bottom_m mirror   VSS      VSS    sky130_fd_pr__nfet_01v8      w=2.5  l
 * which takes the excess current back through the mirror and costs no supply
 * current. Both are off at the trip point at every corner.
 XMLP     bottom_p pcas     sum_out  VDD    sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ wider leaks into the trip at ss
-XMLN     top_p    ncas     sum_out  VSS    sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ holds XMKM saturated
+XMLN     top_p    ncas     sum_out  VSS    sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ holds XMKM saturated, narrow for sum_out
 XMOD     sum_out  EN_B     VSS      VSS    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ holds stage two off while disabled
 
 * gain stage
-XMGN     stage    sum_out  VSS      VSS    sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ trips near 0.85 V, midway between the clamps
+XMGN     stage    sum_out  VSS      VSS    sky130_fd_pr__nfet_01v8      w=0.47 l=0.5  ad=0.136 as=0.136 pd=1.52  ps=1.52  $ small gate on sum_out, a weaker one trips near the clamp at ss
 XMGP     stage    pbias    VDD      VDD    sky130_fd_pr__pfet_01v8      w=2    l=0.6  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 8.5 uA, short drain keeps the stage rise fast
 XMGU     stage    EN       VDD      VDD    sky130_fd_pr__pfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ holds COMP low while disabled
 
 * output inverter
 XMINV_N  COMP     stage    VSS      VSS    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ low trip point speeds the slow stage edge
-XMINV_P  COMP     stage    VDD      VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives one inv_2
+XMINV_P  COMP     stage    VDD      VDD    sky130_fd_pr__pfet_01v8      w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  $ drives one inv_2, small gate on stage
 
 .ends hm_comp

@@ -33,7 +33,7 @@ TIERS = [
     ("down", [("well",   "centre", "NCP BP BP PCU BPU EN_P PCD SW_P")]),
     ("down", [("sub",    "centre", "- DM DP -")]),
     ("up",   [("sub",    "centre", "- KP KM -"),
-              ("sub",    "right",  "LN OD GN^")]),
+              ("sub",    "right",  "LN OD GN")]),
     ("down", [("well",   "centre", "- CP CM -"),
               ("well",   "right",  "LP GP GU INV_P~"),
               ("sub",    "right",  "INV_N~")]),

@@ -627,3 +627,47 @@ KLayout's psdm.1 and nsdm.1 fired where the tap implants of two
 neighbouring segments on one well ended 0.05 um apart, so the implant and
 the n-well are now bridged across such gaps. A metal2 track of 0.26 um gave
 via2.4 errors in both decks, so tracks are 0.28 um wide.
+
+33. Drawn comparator against delay_low_threshold
+------------------------------------------------
+
+With every leaf drawn, delay_low_threshold read 16.54 ns at ff_hot against
+15 ns, where the schematic comparator with its wire-load estimates gave
+14.71 ns (signoff run on commit 54c5d9c). At VTH = VDD - 0.09 V the
+overdrive rises slowly to about 40 mV, and sum_out must travel from the
+upper clamp (about 1.51 V at ff_hot, which follows VDD through pcas) to the
+trip of XMGN (about 0.83 V, which follows VSS) on gm times that overdrive.
+Removing one node group's extracted capacitors at a time in a scratch copy
+of the comp bench (delay_50mv_hi at ff_hot, 6.95 ns) gave -1.16 ns for
+sum_out, -1.01 ns for top_p and top_m, -0.43 ns for stage and -0.31 ns for
+INP and INN, and further drawing passes moved the delay by hundredths of a
+nanosecond. The attempts on the circuit are listed below, each a scratch
+run of the range deck on the extracted netlist unless a signoff sim run
+is named.
+
+===============================================  ===========  ==========================================
+Change                                           ff_hot (ns)  Outcome
+===============================================  ===========  ==========================================
+XMGN W=0.42 L=1, weaker and higher trip          14.72        offsets at ss -37, -23, -30 mV (run v1)
+XMGN W=0.42 L=1.5 to 2.5                         10.9 to 14   no COMP edge at ss, or COMP falls early
+XMGP W=2.5 or 3 on XMGN 0.42/1                   13.7, 14.2   trip on the clamp at ss, +4.2 uA
+PMOS gain stage on sum_out, pfet_01v8            15.39        no COMP edge at ss and ss_cold
+The same with pfet_01v8_lvt W=1 L=0.5            9.76         offset -42 mV at ff_hot, trip on the clamp
+XMGP gate on gate_n instead of pbias             11.6         20.9 ns at tt, no falling edge at ss_cold
+Second upper clamp gated on mirror               14.8         never active
+XMTN W=2.8 (14 uA)                               14.85        comparator_delay_high 6.24 ns at ss_cold
+XMGN 0.47/0.5, XMTN 2.6, XMLN 1.5, XMINV_P 0.75  14.84        every row met (run v3), kept
+===============================================  ===========  ==========================================
+
+The kept change takes most of XMGN's gate off sum_out at about the same
+W/L and trip level, gives the NMOS pair 13 uA instead of 11 uA of tail
+(drawn from the fold sources, so the supply current moves from 55.06 to
+55.27 uA at tt), and narrows XMLN and XMINV_P. A weaker XMGN is the largest
+lever, but its trip then nears the upper clamp, whose leakage at the trip
+is doubled through the crossed mirror and shows as offset at ss. The
+systematic offset at ss is now -3.83 mV against the 5 mV row. The row
+holds with 0.16 ns to spare at ff_hot, so about 1.3 ns of added input
+capacitance at this threshold would miss it again. A trip level that
+follows the upper clamp, for example a replica-biased load of the gain
+stage, or an upper clamp referred to VSS, keeps the gap near 0.3 V at
+every corner and has not been tried.

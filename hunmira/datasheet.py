@@ -331,20 +331,26 @@ def mismatch_rows(values):
     return lines
 
 
+RECORDED = (("Transmission error sigma at 50 uA", "%"),
+            ("Comparator offset sigma at VTH = 1.0 V", "mV"))
+
+
 def recorded_mismatch(readme):
-    """The 200-sample transmission error sigma of make mismatch, as recorded."""
+    """The 200-sample sigmas of make mismatch, as the README records them."""
     path = Path(readme)
     if not path.is_file():
-        raise DatasheetError(f"no {path} for the recorded 200-sample figure")
-    lines = [line for line in path.read_text().splitlines()
-             if line.startswith("| Transmission error sigma at 50 uA")
-             and "200 samples" in line and "make mismatch" in line]
-    if len(lines) != 1:
-        raise DatasheetError(f"{path} holds {len(lines)} table lines of the 200-sample run, not one")
-    value = re.search(r"\|\s*([\d.]+) %\s*\|", lines[0])
-    if not value:
-        raise DatasheetError(f"{path}: no value in {lines[0]!r}")
-    return ["Transmission error sigma at 50 uA", f"{float(value[1]):.3g} %", "200 samples at tt, make mismatch"]
+        raise DatasheetError(f"no {path} for the recorded 200-sample figures")
+    rows = []
+    for figure, unit in RECORDED:
+        lines = [line for line in path.read_text().splitlines()
+                 if line.startswith(f"| {figure}") and "200 samples" in line and "make mismatch" in line]
+        if len(lines) != 1:
+            raise DatasheetError(f"{path} holds {len(lines)} table lines of the 200-sample {figure}, not one")
+        value = re.search(rf"\|\s*([\d.]+) {unit}\s*\|", lines[0])
+        if not value:
+            raise DatasheetError(f"{path}: no value in {unit} in {lines[0]!r}")
+        rows.append([figure, f"{float(value[1]):.3g} {unit}", "200 samples at tt, make mismatch"])
+    return rows
 
 
 # ----------------------------------------------------------------------------
@@ -861,7 +867,7 @@ def build(run, config_path, doc, readme, pending_path, command, leaf_runs="build
     result_lines = result_rows(run, config, values, extracted)
     models = read_models(run, config.corners)
     wave = read_wave(run)
-    mismatch = [*mismatch_rows(values), recorded_mismatch(readme)]
+    mismatch = [*mismatch_rows(values), *recorded_mismatch(readme)]
     pending = read_pending(pending_path)
     info = describe_run(run, command)
 

@@ -135,7 +135,8 @@ def make_run(tmp_path, values=VALUES):
 
     (tmp_path / "README.md").write_text(
         "| Figure | Value | Run |\n|---|---|---|\n"
-        "| Transmission error sigma at 50 uA | 2.11 % | 200 samples, make mismatch |\n")
+        "| Transmission error sigma at 50 uA | 2.11 % | 200 samples, make mismatch |\n"
+        "| Comparator offset sigma at VTH = 1.0 V | 2.05 mV | 200 samples, make mismatch |\n")
     (tmp_path / "pending").write_text("hunmira:spec:comparator_offset_sigma_low   3.04 mV against 5 mV\n")
     (tmp_path / "doc").mkdir()
     for index, leaf in enumerate(datasheet.LEAVES):
@@ -206,7 +207,16 @@ def test_mismatch_sample_count(tmp_path):
     lines = datasheet.mismatch_rows(datasheet.read_values(run))
     assert lines[0] == ["Transmission error sigma at 50 uA", "1.86 %", "30 samples at tt, this run"]
     assert lines[1][1] == "not run"
-    assert datasheet.recorded_mismatch(tmp_path / "README.md")[1] == "2.11 %"
+    recorded = datasheet.recorded_mismatch(tmp_path / "README.md")
+    assert [row[1] for row in recorded] == ["2.11 %", "2.05 mV"]
+
+
+def test_recorded_offset_missing_fails(tmp_path):
+    make_run(tmp_path)
+    readme = tmp_path / "README.md"
+    readme.write_text(readme.read_text().replace("2.05 mV", "2.05 %"))
+    with pytest.raises(datasheet.DatasheetError, match="mV"):
+        datasheet.recorded_mismatch(readme)
 
 
 # ----------------------------------------------------------------------------

@@ -18,45 +18,48 @@ The mirror devices MM1 and MM2 both work in triode. A diode-connected level shif
 
 ## 1. Results
 
-The table below gives the worst figure of each locked row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every channel bench simulates hm_core as Magic extracted it from the drawn layout (capacitance only), with hm_bias, hm_iv and hm_comp as schematics that carry estimated wire loads. signoff's own table marks these figures "schematic", although the hm_core netlist of the run is the extracted one, so the Netlist column below is taken from the run's netlists folder. The model rows are figures of the model bench (section 5), which takes every parameter from block runs of the same cells at each corner.
+The table below gives the worst figure of each locked row over the five corners (tt, ss, ss_cold, ff, ff_hot). Every channel bench simulates all four leaves (hm_core, hm_iv, hm_comp and hm_bias) as Magic extracted them from their drawn layouts, capacitance only, with the estimated routes between the leaves in hm_routes. signoff's own table marks these figures "schematic", although the leaf netlists of the run are the extracted ones, so the Netlist column below is taken from the run's netlists folder. The model rows are figures of the model bench (section 5), which takes every parameter from block runs of the same cells at each corner.
 
 <!-- results, written by python3 -m hunmira.results -->
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| input_voltage | at most 200 | 188.2 mV | ss | hm_core extracted, other cells schematic |
-| transmission_error | at least -2, at most 2 | 0.7519 % | ss_cold | hm_core extracted, other cells schematic |
-| transmission_error_sigma | at most 2.5 | 1.768 % | tt, sigma of 30 samples | hm_core extracted, other cells schematic |
-| output_resistance | at least 200 | 2435 kOhm | ss | hm_core extracted, other cells schematic |
-| bandwidth | at least 50 | 95.21 MHz | ss | hm_core extracted, other cells schematic |
-| delay | at most 15 | 6.462 ns | ss | hm_core extracted, other cells schematic |
-| power | at most 0.75 | 0.4621 mW | tt | hm_core extracted, other cells schematic |
-| model_bandwidth | at most 15 | 2.734 % | ss_cold | model, from block runs (hm_core extracted, other cells schematic) |
-| trip_point | at least -3, at most 3 | 1.046 % | tt | hm_core extracted, other cells schematic |
-| function | at least 2, at most 2 | 2 | tt | hm_core extracted, other cells schematic |
-| peaking | at most 1.0 | 0 dB | tt | hm_core extracted, other cells schematic |
-| enable_settling | at most 1000 | 230.5 ns | ss | hm_core extracted, other cells schematic |
-| bandwidth_stretch | at least 100 | 117.8 MHz | tt | hm_core extracted, other cells schematic |
-| distortion | at most 0.5 | 1.214 % | ff_hot | model, from block runs (hm_core extracted, other cells schematic) |
+| input_voltage | at most 200 | 188.2 mV | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| transmission_error | at least -2, at most 2 | 0.7519 % | ss_cold | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| transmission_error_sigma | at most 2.5 | 2.112 % | tt, sigma of 30 samples | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| output_resistance | at least 200 | 2435 kOhm | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| bandwidth | at least 50 | 92.38 MHz | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| delay | at most 15 | 7.009 ns | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| power | at most 0.75 | 0.4621 mW | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| model_bandwidth | at most 15 | 2.168 % | ss_cold | model, from block runs (hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic) |
+| trip_point | at least -3, at most 3 | 1.187 % | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| function | at least 2, at most 2 | 2 | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| peaking | at most 1.0 | 0 dB | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| enable_settling | at most 1000 | 264.3 ns | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| bandwidth_stretch | at least 100 | 114.3 MHz | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| distortion | at most 0.5 | 1.224 % | ff_hot | model, from block runs (hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic) |
 
-From the sign-off run (make signoff) of commit 38f2aae in the development checkout, 2026-12-26.
+From the sign-off run (make signoff) of commit b78ad53 in the development checkout, 2026-12-26.
 <!-- end of results -->
 
-The drawn core has a configuration of its own, signoff/hm_core.toml, which ended SIGNOFF PASS in the same run (commit 38f2aae): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match of 29 devices and 6 ports, and the core_bandwidth row met with 102.7 MHz at ss (126.4 MHz at tt), with hm_core extracted between schematic hm_bias and hm_iv. The cell is 37.66 by 22.17 um, and Magic extracts 93.8 fF of wiring (hm_core.wiring_fF), with 1.2 aF from OUT to G and no capacitor from OUT to IN.
+Each drawn leaf also has a configuration of its own, and all four ended SIGNOFF PASS in the same make signoff (section 6).
 
-Every own row of signoff/hunmira.toml was met in that run, which ended SIGNOFF PASS. The own rows on the untrimmed transfer error hold at every corner: -5.73 % (ss_cold) at 5 uA against 10 %, -1.71 % (ss_cold) at 10 uA against 5 %, and -1.88 % (ff_hot) at 100 uA against 2 %. The tightest own figures are delay_low_threshold at 14.71 ns (ff_hot) against 15 ns, a margin of 17.4 mV on Mc at ss with OUT held at 0.5 V, and 55.0 uA of comparator current at tt against 60 uA. That row counts the comparator alone, and the power row counts the 10 uA NBIAS reference with the rest of the channel. The distortion stretch row, which gates nothing, is missed at every corner (0.506 % at ff to 1.214 % at ff_hot from the model) since the shifters moved to L=0.4, and make distortion gives 0.509 % to 1.237 % on the transistors, so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same run, the others from the runs named. The comparator changed after commit 606d00b, but the first 30 samples of the dc bench in that make mismatch run equal those of the sign-off run of commit 38f2aae sample by sample, so the core's and the bias cell's draws did not move.
+Every own row of signoff/hunmira.toml was met in that run. The own rows on the untrimmed transfer error hold at every corner: -5.73 % (ss_cold) at 5 uA against 10 %, -1.71 % (ss_cold) at 10 uA against 5 %, and -1.88 % (ff_hot) at 100 uA against 2 %. The tightest own figures are delay_low_threshold at 14.84 ns (ff_hot) against 15 ns, a margin of 17.4 mV on Mc at ss with OUT held at 0.5 V, the comparator's systematic offset of -3.83 mV at ss against 5 mV, and 55.3 uA of comparator current at tt against 60 uA. The drawn comparator first took delay_low_threshold to 16.54 ns, and its gain stage and NMOS tail were changed to win it back (doc/failures.rst, note 33). That costs offset at ss, which was -0.76 mV before. The comparator_current row counts the comparator alone, and the power row counts the 10 uA NBIAS reference with the rest of the channel. The distortion stretch row, which gates nothing, is missed at every corner (0.518 % at ff to 1.224 % at ff_hot from the model), and make distortion gave 0.509 % to 1.237 % on the transistors before the leaves were drawn, so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same run, the others from the runs named.
 
 | Figure | Value | Run |
 |---|---|---|
-| Transmission error sigma at 50 uA | 1.77 % | 30 samples, make signoff |
-| Transmission error sigma at 50 uA | 2.14 % | 200 samples, make mismatch on commit 606d00b |
-| Transmission error sigma at 10 uA | 7.59 % | 200 samples, make mismatch on commit 606d00b |
-| Comparator offset sigma at VTH = 0.45 V | 3.04 mV | 30 samples, make signoff |
-| Comparator offset sigma at VTH = 1.0 V | 2.02 mV | 30 samples, make signoff |
-| Comparator offset sigma at VTH = VDD - 0.1 V | 2.41 mV | 30 samples, make signoff |
-| Trip point sigma of the whole channel at 50 uA | 2.22 % of 50 uA | 200 samples, make trip on commit 392c167 |
-| Trip point sigma of the whole channel at 10 uA | 7.60 % of 10 uA | 200 samples, make trip on commit 392c167 |
+| Transmission error sigma at 50 uA | 2.11 % | 30 samples, make signoff |
+| Transmission error sigma at 50 uA | 1.99 % | 200 samples, make mismatch on commit b78ad53 |
+| Transmission error sigma at 10 uA | 7.18 % | 200 samples, make mismatch on commit b78ad53 |
+| Comparator offset sigma at VTH = 0.45 V | 2.84 mV | 30 samples, make signoff |
+| Comparator offset sigma at VTH = 1.0 V | 2.17 mV | 30 samples, make signoff |
+| Comparator offset sigma at VTH = VDD - 0.1 V | 2.77 mV | 30 samples, make signoff |
+| Comparator offset sigma at VTH = 0.45 V | 3.25 mV | 200 samples, make mismatch on commit b78ad53 |
+| Comparator offset sigma at VTH = 1.0 V | 2.30 mV | 200 samples, make mismatch on commit b78ad53 |
+| Comparator offset sigma at VTH = VDD - 0.1 V | 2.71 mV | 200 samples, make mismatch on commit b78ad53 |
+| Trip point sigma of the whole channel at 50 uA | 2.22 % of 50 uA | 200 samples, make trip on commit 392c167, before the leaves were drawn |
+| Trip point sigma of the whole channel at 10 uA | 7.60 % of 10 uA | 200 samples, make trip on commit 392c167, before the leaves were drawn |
 
-The 200-sample sigma of the transmission error at 50 uA was 2.11 % before the core changed (make mismatch on commit 28dae0f) and is 2.14 % now, above the design target of 2.0 % and within the specification's 2.5 %. A scratch run of the same core with the bias cell still typed out by its former generator gave 1.94 %. The devices and sizes are the same, so the difference is taken as sampling spread: a 200-sample sigma carries about 5 % of uncertainty, and the two readings differ by about two of those. The trip point sigma at 50 uA meets its goal of 2.3 % on 200 samples. Its shares are the mirror's 2.14 % and the comparator's 0.40 % (2.02 mV over the 0.5 V drop). At a 10 uA threshold the mirror's share is 7.59 % and the comparator's 2.41 % (2.41 mV over a 0.1 V drop), and no goal is set there. The crossing corners that the specification's ranges allow were run again on commit 392c167 and are recorded in doc/crossings.rst. Every row held there except transfer_error_100u, which reads -2.15 % with slow transistors at 1.62 V, 125 C and low passives, and the Mc margin falls to 3.3 mV with fast transistors, high passives and 125 C. Both come from the VCAS offset, which follows the resistor corner. The case is listed in signoff/pending. The comparator current stays at 57 uA or less at every crossing.
+Drawing the leaves renumbered the devices, so the same seeds drew other samples. The 30-sample sigma of the transmission error moved from 1.77 to 2.11 % with no change to the core, within that figure's own uncertainty of about 13 %. On 200 samples it reads 1.99 %, against 2.14 % before the leaves were drawn (make mismatch on commit 606d00b), within the design target of 2.0 % and the specification's 2.5 %. A 200-sample sigma carries about 5 % of uncertainty, so the two readings differ by about one and a half of those. The comparator offset sigma at VTH = 1.0 V is 2.30 mV on 200 samples of the drawn comparator. The trip point sigma at 50 uA met its goal of 2.3 % on 200 samples before the leaves were drawn, with the mirror's 2.14 % and the comparator's 0.40 % (2.02 mV over the 0.5 V drop) as its shares, and make trip has not been run on the drawn leaves. The crossing corners that the specification's ranges allow were run on commit 392c167, before the leaves were drawn, and are recorded in doc/crossings.rst. Every row held there except transfer_error_100u, which reads -2.15 % with slow transistors at 1.62 V, 125 C and low passives, and the Mc margin falls to 3.3 mV with fast transistors, high passives and 125 C. Both come from the VCAS offset, which follows the resistor corner. The case is listed in signoff/pending. The comparator current stayed at 57 uA or less at every crossing.
 
 ## 2. Pins
 
@@ -132,11 +135,31 @@ A route load written in picofarads in hm_routes is planted as the model's fault.
 
 ## 6. Layout
 
-The drawn core is written by layout/hm_core.py from the unit sizes and instance names of ip/hm_core.spice, so `make size` reaches it with no hand edit. The four matched devices sit in two common-centroid rows under one G strap, each with a dummy at both ends, and the cascode Mc is drawn beside them on shared diffusion. A p-tap ring on VSS encloses the cell. OUT leaves on the far side of Mc, with the VSS column between it and the G and IN straps, because OUT moves against G with a gain of about 15.
+Every leaf is drawn by a short gdstk script under layout/ that reads unit sizes and instance names from the leaf's SPICE file, so `make size` reaches the layout with no hand edit. The scripts share one module of layer numbers, rules and drawing steps (layout/sky130.py), taken from the kit's KLayout layer table and Magic tech file. Each leaf has its own configuration of kind analog, which runs DRC in KLayout's deck and Magic's full rules, LVS and a capacitance-only extraction, and holds one row on that leaf alone. The leaves are listed below with the figures of their own sign-off runs.
+
+| Cell | Size (um) | Wiring (fF) | Own row | Worst figure |
+|---|---|---|---|---|
+| hm_core | 37.66 x 22.17 | 93.8 | core_bandwidth, at least 50 MHz | 104.7 MHz (ss) |
+| hm_iv | 13.09 x 16.04 | 36.3 | resistance at tt, 9.901 to 10.101 kOhm | 10.001 kOhm |
+| hm_comp | 33.60 x 83.33 | 276.9 | comparator_delay_mid, at most 6 ns | 2.92 ns (ss) |
+| hm_bias | 89.02 x 91.78 | 916.9 | bias_ratio, within 0.3 % | -0.075 % (ff_hot) |
+
+Each configuration ended SIGNOFF PASS in the sign-off run (make signoff) of commit b78ad53, with zero DRC errors in both decks and an LVS match. The wiring is Magic's capacitance-only extraction (CELL.wiring_fF), most of it to the substrate. About 31 fF of hm_iv's is the n-well under the resistor, and SNS carries 1.3 fF against the 5 fF once estimated. hm_comp's planted fault, one input unit's gate strapped to the other input, is caught by LVS, and so is hm_core's.
+
+The drawn core is written by layout/hm_core.py. The four matched devices sit in two common-centroid rows under one G strap, each with a dummy at both ends, and the cascode Mc is drawn beside them on shared diffusion. A p-tap ring on VSS encloses the cell. OUT leaves on the far side of Mc, with the VSS column between it and the G and IN straps, because OUT moves against G with a gain of about 15.
+
+The sense resistor hm_iv holds its four 2.5 kOhm segments side by side, with a dummy segment at each end, joined in series by metal1 at alternate ends inside one n-tap ring on VDD, which is the schematic's body. Each dummy is a full segment with both heads tied to VDD, which LVS drops as a shorted device. Each body is drawn so that Magic's extracted length (the drawn body plus 0.16 um) is the schematic's 9.65 um. LVS merges series resistors and does not compare their bodies, so the own row holds the extracted resistance at tt within 1 % of the schematic's 10.001 kOhm, and a body drawn 0.16 um too long would move it by about 1.5 %.
+
+The comparator hm_comp is drawn in facing tiers, so that tiers which share a fast net put their tracks side by side, joined across tiers by metal3 trunks. Each input pair is a common-centroid quad with a dummy at each end (IN2 IN1 over IN1 IN2, and the same for the PMOS pair, whose n-well sits on tail_p apart from the VDD well). The fold sources are interdigitated (MPMPMP over PMPMPM) and the cascodes and the bottom mirror sit in pairs with end dummies, each pair's wells and taps symmetric. The enable switches and the bias devices sit at the far end of the cell from the pairs, except XMOD and XMGU, which hold sum_out and stage and sit with the gain stage. The gain stage and the output inverter sit in the tier next to the input quads, because sum_out and stage set the delay at a threshold near VDD, and moving the inverter one or two tiers away cost 0.23 to 0.26 ns of delay_low_threshold (doc/failures.rst, note 33).
+
+The bias cell hm_bias holds its 34 PMOS current units in two rows of 17 with a dummy at each end (pattern CBCACBCDXECBCACBC, the second row turned through 180 degrees), where A is the reference, B Ib1, C Ib2 and D and E the replica currents. Each unit is strapped straight to its own cascode, which sits beside it, so each unit has a source node of its own in the schematic too. The probe unit of the start-up assist sits beside the array, past the dummy. G and X2 leave on metal4 at opposite ends of each routing channel, because coupling between them slows the channel about three times as much as the same capacitance to ground. The two MIM capacitors sit beside the buses, away from the array, and the three _0p35 resistors are drawn straight with the schematic's lengths. The NMOS devices, the IN clamp and the limiter share one row nearest the IN port.
+
+The pictures below are drawn from the GDS by layout/picture.py.
 
 ![hm_core layout](doc/hm_core.png)
-
-The picture is drawn from the GDS by layout/hm_core_png.py.
+![hm_iv layout](doc/hm_iv.png)
+![hm_comp layout](doc/hm_comp.png)
+![hm_bias layout](doc/hm_bias.png)
 
 ## 7. Repository
 

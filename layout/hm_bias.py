@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sky130 import (CONT, DIFF_LICON, DIFF_SPACE, IMPLANT, LI_LICON, LICON_GATE,  # noqa: E402
                     LICON_SPACE, M1_MCON, POLY_ENDCAP, POLY_LICON,
                     POLY_LICON_SIDE, STRIP, TAP_LICON, VIA, VIA_END, Drawing,
-                    ceil_to, snap, spread)
+                    ceil_to, resolve, schematic_lines, snap, spread)
 from sky130 import (CAPM_M3, LVTN_GATE, M2_VIA2, M3_SPACE, M3_VIA2, M4_VIA3, NWELL_DIFF,  # noqa: E402
                     RES_HEAD, RES_SLOT_LENGTH, RES_RPM, RES_NPC, RES_POLY,
                     VIA2, VIA3, cap_mim, narrow_resistor)
@@ -90,15 +90,10 @@ M3_PAD = 0.62                         # metal3 pad length, for its minimum area
 # ----------------------------------------------------------------------------
 
 def read_schematic(path):
-    params = {}
     ports = None
     devices = {}
-    for line in path.read_text().splitlines():
-        line = line.split("$")[0].strip()
-        match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)$", line)
-        if match:
-            params[match.group(1)] = float(match.group(2))
-            continue
+    params, lines = schematic_lines(path)
+    for line in lines:
         if line.startswith(".subckt"):
             ports = line.split()[2:]
             continue
@@ -132,11 +127,6 @@ def read_schematic(path):
         if body and device["nodes"][-1] != body:
             sys.exit(f"hm_bias.py: {name} needs its body on {body}")
     return ports, devices
-
-
-def resolve(text, params):
-    text = text.strip("{}")
-    return params[text] if text in params else float(text)
 
 
 def array_slots(devices):

@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sky130 import (CONT, DIFF_LICON, IMPLANT, LI_LICON, LICON_GATE,  # noqa: E402
                     LVTN_GATE, M1_MCON, M3_VIA2, NWELL_DIFF, POLY_ENDCAP,
                     POLY_LICON, POLY_LICON_SIDE, STRIP, TAP_LICON, VIA, VIA2, VIA2_END,
-                    VIA2_SIDE, VIA_END, Drawing, ceil_to, end_column, snap, via2)
+                    VIA2_SIDE, VIA_END, Drawing, ceil_to, end_column, schematic_lines, snap,
+                    via2)
 
 SCHEMATIC = Path("ip/hm_comp.spice")
 OUTPUT = Path("build/layout/hm_comp.gds")
@@ -92,8 +93,7 @@ SD = ceil_to(DIFF_LICON + CONT + LICON_GATE, 0.01)
 
 def read_schematic(path):
     devices = {}
-    for line in path.read_text().splitlines():
-        line = line.split("$")[0].strip()
+    for line in schematic_lines(path)[1]:
         if not line or line.startswith("*") or line.startswith("."):
             continue
         fields = line.split()

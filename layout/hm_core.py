@@ -2,7 +2,6 @@
 # hm_core.py: draws the mirror core from its schematic
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
@@ -10,9 +9,9 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sky130 import (CONT, DIFF_LICON, DIFF_SPACE, IMPLANT, LICON_GATE,  # noqa: E402
-                    LICON_SPACE, MCON_SPACE, PC_DIFF, POLY_ENDCAP, POLY_LICON,
+                    LICON_SPACE, PC_DIFF, POLY_ENDCAP, POLY_LICON,
                     LI_LICON, POLY_LICON_SIDE, POLY_SPACE, TAP_LICON, VIA, VIA_END,
-                    Drawing, ceil_to, snap, spread)
+                    Drawing, ceil_to, resolve, ring_contacts, schematic_lines, snap)
 
 SCHEMATIC = Path("ip/hm_core.spice")
 OUTPUT = Path("build/layout/hm_core.gds")
@@ -53,15 +52,10 @@ RING_MARGIN = 0.45                    # outermost bus to the ring
 # ----------------------------------------------------------------------------
 
 def read_schematic(path):
-    params = {}
     devices = {name: [] for name in TERMINALS}
     sizes = {}
-    for line in path.read_text().splitlines():
-        line = line.split("$")[0].strip()
-        match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)$", line)
-        if match:
-            params[match.group(1)] = float(match.group(2))
-            continue
+    params, lines = schematic_lines(path)
+    for line in lines:
         if not line.startswith("X"):
             continue
         fields = line.split()
@@ -80,11 +74,6 @@ def read_schematic(path):
         if not names:
             sys.exit(f"hm_core.py: no {device} in {path}")
     return devices, sizes
-
-
-def resolve(text, params):
-    text = text.strip("{}")
-    return params[text] if text in params else float(text)
 
 
 def assign(pattern, devices):
@@ -321,13 +310,6 @@ def draw(devices, sizes):
     (x0, y0), (x1, y1) = cell.bounding_box()
     d.rect("boundary", x0, y0, x1, y1)
     return library, (x0, y0, x1, y1), mirror, shifter
-
-
-def ring_contacts(d, along, start, stop, horizontal):
-    for layer, step in (("licon", CONT + LICON_SPACE), ("mcon", CONT + MCON_SPACE)):
-        for position in spread(start, stop, CONT, step):
-            x, y = (position, along) if horizontal else (along, position)
-            d.square(layer, x, y, CONT)
 
 
 # ----------------------------------------------------------------------------

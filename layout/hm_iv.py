@@ -2,16 +2,15 @@
 # hm_iv.py: draws the sense resistor from its schematic
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sky130 import (CONT, IMPLANT, LICON_SPACE, MCON_SPACE, NWELL_TAP, RES_HEAD,  # noqa: E402
-                    RES_NPC, RES_NTAP, RES_PSDM, RES_RPM, RES_SPACE, TAP_LICON, VIA,
-                    VIA_END, Drawing, poly_resistor, snap, spread)
+from sky130 import (CONT, IMPLANT, LICON_SPACE, NWELL_TAP, RES_HEAD, RES_NPC, RES_NTAP,  # noqa: E402
+                    RES_PSDM, RES_RPM, RES_SPACE, TAP_LICON, VIA, VIA_END, Drawing,
+                    poly_resistor, resolve, ring_contacts, schematic_lines, snap)
 
 SCHEMATIC = Path("ip/hm_iv.spice")
 OUTPUT = Path("build/layout/hm_iv.gds")
@@ -46,15 +45,10 @@ PIN = 0.60                            # pin shape length
 # ----------------------------------------------------------------------------
 
 def read_schematic(path):
-    params = {}
     segments = []
     sizes = set()
-    for line in path.read_text().splitlines():
-        line = line.split("$")[0].strip()
-        match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)$", line)
-        if match:
-            params[match.group(1)] = float(match.group(2))
-            continue
+    params, lines = schematic_lines(path)
+    for line in lines:
         if not line or line[0] in "*." or line.startswith("+"):
             continue
         fields = line.split()
@@ -74,11 +68,6 @@ def read_schematic(path):
     if len(sizes) != 1:
         sys.exit(f"hm_iv.py: segments of one row need one width and one length, not {sizes}")
     return segments, sizes.pop()
-
-
-def resolve(text, params):
-    text = text.strip("{}")
-    return params[text] if text in params else float(text)
 
 
 def chain(segments, start, stop):
@@ -218,13 +207,6 @@ def draw(slots, width, length):
     (x0, y0), (x1, y1) = cell.bounding_box()
     d.rect("boundary", x0, y0, x1, y1)
     return library, (x0, y0, x1, y1)
-
-
-def ring_contacts(d, along, start, stop, horizontal):
-    for layer, step in (("licon", CONT + LICON_SPACE), ("mcon", CONT + MCON_SPACE)):
-        for position in spread(start, stop, CONT, step):
-            x, y = (position, along) if horizontal else (along, position)
-            d.square(layer, x, y, CONT)
 
 
 # ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
+from pathlib import Path
 
 import gdstk
 
@@ -86,6 +88,25 @@ def spread(start, stop, size, step):
     return [snap(first + index * step) for index in range(count)]
 
 
+def schematic_lines(path):
+    """The .param values of a SPICE file, and its lines without comments."""
+    params, lines = {}, []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].strip()
+        match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)$", line)
+        if match:
+            params[match.group(1)] = float(match.group(2))
+        else:
+            lines.append(line)
+    return params, lines
+
+
+def resolve(text, params):
+    """A size from the schematic, a number or the name of a .param."""
+    text = text.strip("{}")
+    return params[text] if text in params else float(text)
+
+
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
@@ -143,6 +164,14 @@ class Drawing:
     def npc(self, x0, x1, y):
         self.rect("npc", x0 - NPC_LICON, y - CONT / 2 - NPC_LICON,
                   x1 + NPC_LICON, y + CONT / 2 + NPC_LICON)
+
+
+def ring_contacts(d, along, start, stop, horizontal):
+    """Tap contacts along one side of a ring, licon and mcon each at its own pitch."""
+    for layer, step in (("licon", CONT + LICON_SPACE), ("mcon", CONT + MCON_SPACE)):
+        for position in spread(start, stop, CONT, step):
+            x, y = (position, along) if horizontal else (along, position)
+            d.square(layer, x, y, CONT)
 
 
 # ----------------------------------------------------------------------------

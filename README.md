@@ -43,7 +43,7 @@ From the sign-off run (make signoff) of commit b78ad53 in the development checko
 
 Each drawn leaf also has a configuration of its own, and all four ended SIGNOFF PASS in the same make signoff (section 6).
 
-Every own row of signoff/hunmira.toml was met in that run. The own rows on the untrimmed transfer error hold at every corner: -5.73 % (ss_cold) at 5 uA against 10 %, -1.71 % (ss_cold) at 10 uA against 5 %, and -1.88 % (ff_hot) at 100 uA against 2 %. The tightest own figures are delay_low_threshold at 14.84 ns (ff_hot) against 15 ns, a margin of 17.4 mV on Mc at ss with OUT held at 0.5 V, the comparator's systematic offset of -3.83 mV at ss against 5 mV, and 55.3 uA of comparator current at tt against 60 uA. The drawn comparator first took delay_low_threshold to 16.54 ns, and its gain stage and NMOS tail were changed to win it back (doc/failures.rst, note 33). That costs offset at ss, which was -0.76 mV before. The comparator_current row counts the comparator alone, and the power row counts the 10 uA NBIAS reference with the rest of the channel. The distortion stretch row, which gates nothing, is missed at every corner (0.518 % at ff to 1.224 % at ff_hot from the model), and make distortion gave 0.509 % to 1.237 % on the transistors before the leaves were drawn, so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same run, the others from the runs named.
+Every own row of signoff/hunmira.toml was met in that run. The own rows on the untrimmed transfer error hold at every corner: -5.73 % (ss_cold) at 5 uA against 10 %, -1.71 % (ss_cold) at 10 uA against 5 %, and -1.88 % (ff_hot) at 100 uA against 2 %. The tightest own figures are delay_low_threshold at 14.84 ns (ff_hot) against 15 ns, a margin of 17.4 mV on Mc at ss with OUT held at 0.5 V, the comparator's systematic offset of -3.83 mV at ss against 5 mV, and 55.3 uA of comparator current at tt against 60 uA. The drawn comparator first took delay_low_threshold to 16.54 ns, and its gain stage and NMOS tail were changed to win it back (doc/failures.rst, note 33). That costs offset at ss, which was -0.76 mV before. The comparator_current row counts the comparator alone, and the power row counts the 10 uA NBIAS reference with the rest of the channel. The distortion stretch row, which gates nothing, is missed at every corner (0.518 % at ff to 1.224 % at ff_hot from the model), and make distortion gives 0.673 % at tt and 1.247 % at ff_hot on the transistors (commit 7d80d8a), so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same run, the others from the runs named.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -110,7 +110,7 @@ The targets are listed below.
 
 ## 5. Model
 
-The model in hunmira/model.py runs as the model bench and describes the channel's errors, bandwidth, delay and noise from block runs at one corner. The blocks are the same cells as in every other bench, with hm_core extracted. The parameters and their runs are listed below.
+The model in hunmira/model.py runs as the model bench and describes the channel's errors, bandwidth, delay and noise from block runs at one corner. The blocks are the same cells as in every other bench, with every leaf extracted. The parameters and their runs are listed below.
 
 | Parameter | Block run |
 |---|---|
@@ -121,17 +121,17 @@ The model in hunmira/model.py runs as the model bench and describes the channel'
 | Comparator delay against overdrive | hm_comp alone, steps of 5 to 400 mV about VTH = VDD - 0.5 V |
 | Output current noise | .noise at 50 uA, read through a 1 Ohm current-controlled source on the probe |
 
-A nodal solve of these values, with the source's 100 kOhm and 0.5 pF added once, gives the poles, zeros and -3 dB bandwidth. The same command runs an AC analysis of the whole channel on transistors and prints both bandwidths and their difference, which the model_bandwidth row holds to 15 %. Nothing in the model is taken from that AC response. The channel's delay is predicted from the network at 50 uA, the transfer curve and the comparator table, and printed beside a run of the delay bench's own deck. Distortion comes from the sampled curve and a lag that follows the current, set by the group delay of the network at each of the eleven currents. At 1 MHz that lag, not the curve, gives most of the distortion (doc/failures.rst, note 17). make distortion gives 0.661 % at tt and 1.237 % at ff_hot on the transistors, against 0.652 % and 1.214 % from the model bench of the sign-off run. The noise figures are .noise estimates. The kit's res_high_po makes no thermal noise in ngspice, so the 10 kOhm stage's 4kT/R is added by hand. All errors are untrimmed.
+A nodal solve of these values, with the source's 100 kOhm and 0.5 pF added once, gives the poles, zeros and -3 dB bandwidth. The same command runs an AC analysis of the whole channel on transistors and prints both bandwidths and their difference, which the model_bandwidth row holds to 15 %. Nothing in the model is taken from that AC response. The channel's delay is predicted from the network at 50 uA, the transfer curve and the comparator table, and printed beside a run of the delay bench's own deck. Distortion comes from the sampled curve and a lag that follows the current, set by the group delay of the network at each of the eleven currents. At 1 MHz that lag, not the curve, gives most of the distortion (doc/failures.rst, note 17). make distortion on commit 7d80d8a gives 0.673 % at tt and 1.247 % at ff_hot on the transistors, against 0.664 % and 1.224 % from the model bench of the sign-off run of commit b78ad53, which has the same cells. The noise figures are .noise estimates. The kit's res_high_po makes no thermal noise in ngspice, so the 10 kOhm stage's 4kT/R is added by hand. All errors are untrimmed.
 
-A route load written in picofarads in hm_routes is planted as the model's fault. It puts 10 pF on G, and the own row model_bandwidth_predicted, which holds the model's bandwidth to 50 MHz, must catch it. The fault runs of the sign-off run of commit 38f2aae give the figures below, in MHz and %, beside those of the same run without the fault. The model still follows the transistors with the fault in place.
+A route load written in picofarads in hm_routes is planted as the model's fault. It puts 10 pF on G, and the own row model_bandwidth_predicted, which holds the model's bandwidth to 50 MHz, must catch it. The fault runs of the sign-off run of commit b78ad53 give the figures below, in MHz and %, beside those of the same run without the fault. The model still follows the transistors with the fault in place.
 
 | Corner | Model | Transistors | bw_error_pct | Model, fault | Transistors, fault | bw_error_pct, fault |
 |---|---|---|---|---|---|---|
-| tt | 115.1 | 117.8 | 2.33 | 10.40 | 10.37 | 0.315 |
-| ss | 93.19 | 95.21 | 2.13 | 8.461 | 8.440 | 0.250 |
-| ss_cold | 121.1 | 124.5 | 2.73 | 12.23 | 12.19 | 0.289 |
-| ff | 137.6 | 141.2 | 2.52 | 12.48 | 12.43 | 0.378 |
-| ff_hot | 104.2 | 106.0 | 1.73 | 8.665 | 8.641 | 0.278 |
+| tt | 112.1 | 114.3 | 1.95 | 10.37 | 10.33 | 0.357 |
+| ss | 90.70 | 92.38 | 1.82 | 8.434 | 8.413 | 0.257 |
+| ss_cold | 118.3 | 121.0 | 2.17 | 12.19 | 12.16 | 0.232 |
+| ff | 134.2 | 137.0 | 2.10 | 12.44 | 12.39 | 0.436 |
+| ff_hot | 101.3 | 102.9 | 1.58 | 8.639 | 8.609 | 0.339 |
 
 ## 6. Layout
 

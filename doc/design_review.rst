@@ -347,7 +347,10 @@ run that now covers each.
      - make mismatch (dc bench) and make trip (main bench and its 10 uA
        twin main_low), 200 samples at tt: 2.14 % for the mirror and
        2.22 % for the trip point at 50 uA, 7.60 % for the trip point at
-       10 uA. The three 30-sample offset rows of the comparator.
+       10 uA. The three 30-sample offset rows of the comparator. With
+       every leaf drawn, make mismatch on commit b78ad53 gives 1.99 %
+       for the mirror at 50 uA and 2.30 mV of comparator offset at
+       VTH = 1.0 V.
    * - 27
      - core_bw, bias, margins and the model's block runs wire the leaves
        without hm_channel, so route loads moved into hm_channel would
@@ -372,8 +375,10 @@ run that now covers each.
        VCAS offset needed no re-centring for this reason (failure note
        19). The 12 % applies to the kit's other ngspice library only.
      - The cascode margin rows and the bias bench at the five corners,
-       identical before and after the change. LVS of the drawn
-       resistors comes with their layout.
+       identical before and after the change. LVS of the drawn hm_iv
+       and hm_bias in their own configurations, which match the _1p41
+       and _0p35 names, and hm_iv's resistance row, 10.001 kOhm at tt
+       on the extracted cell.
    * - 29
      - The comparator drew 53.6 uA against its own 60 uA row, and its
        delay rows had about 0.5 ns left at ss, so a redesign that spends

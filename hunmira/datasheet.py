@@ -15,6 +15,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import gdstk
 import numpy as np
 
 from hunmira import model, results, spice
@@ -798,8 +799,6 @@ class Leaf:
 
 def read_leaves(runs, layouts, names=LEAVES):
     """Size, area and wiring of each drawn leaf from its own sign-off run."""
-    import gdstk
-
     leaves = []
     for name in names:
         report = Path(runs) / name / "report.json"

@@ -13,7 +13,7 @@ from sky130 import (CONT, DIFF_LICON, DIFF_SPACE, IMPLANT, LI_LICON, LICON_GATE,
                     LICON_SPACE, M1_MCON, POLY_ENDCAP, POLY_LICON,
                     POLY_LICON_SIDE, STRIP, TAP_LICON, VIA, VIA_END, Drawing,
                     ceil_to, resolve, schematic_lines, snap, spread)
-from sky130 import (CAPM_M3, LVTN_GATE, M2_VIA2, M3_SPACE, M3_VIA2, M4_VIA3, NWELL_DIFF,  # noqa: E402
+from sky130 import (CAPM_M3, LVTN_GATE, M3_SPACE, M3_VIA2, M4_VIA3, NWELL_DIFF, VIA2_END,  # noqa: E402
                     RES_HEAD, RES_SLOT_LENGTH, RES_RPM, RES_NPC, RES_POLY,
                     VIA2, VIA3, cap_mim, narrow_resistor)
 
@@ -339,7 +339,7 @@ def draw_track(d, y, xs):
 
 def via_stack(d, x, y):
     """Metal2 and metal3 pads with via2 and via3, over a via on a metal1 strap."""
-    d.rect("met2", x - VIA2 / 2 - M2_VIA2, y - BUS / 2, x + VIA2 / 2 + M2_VIA2, y + BUS / 2)
+    d.rect("met2", x - VIA2 / 2 - VIA2_END, y - BUS / 2, x + VIA2 / 2 + VIA2_END, y + BUS / 2)
     d.square("via2", x, y, VIA2)
     d.rect("met3", x - SPINE / 2, y - M3_PAD / 2, x + SPINE / 2, y + M3_PAD / 2)
     d.square("via3", x, y, VIA3)
@@ -347,7 +347,7 @@ def via_stack(d, x, y):
 
 def draw_spine_via(d, x, y):
     d.square("via2", x, y, VIA2)
-    d.rect("met2", x - VIA2 / 2 - M2_VIA2, y - BUS / 2, x + VIA2 / 2 + M2_VIA2, y + BUS / 2)
+    d.rect("met2", x - VIA2 / 2 - VIA2_END, y - BUS / 2, x + VIA2 / 2 + VIA2_END, y + BUS / 2)
 
 
 # ----------------------------------------------------------------------------

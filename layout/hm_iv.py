@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sky130 import (CONT, IMPLANT, LICON_SPACE, NWELL_TAP, RES_HEAD, RES_NPC, RES_NTAP,  # noqa: E402
+from sky130 import (CONT, IMPLANT, LICON_SPACE, NWELL_DIFF, RES_HEAD, RES_NPC, RES_NTAP,  # noqa: E402
                     RES_PSDM, RES_RPM, RES_SPACE, TAP_LICON, VIA, VIA_END, Drawing,
                     poly_resistor, resolve, ring_contacts, schematic_lines, snap)
 
@@ -133,7 +133,7 @@ def draw(slots, width, length):
     # ring and well outline, inner edges of the ring
     inner = (poly[0] - RES_NTAP, poly[1] - RES_NTAP, poly[2] + RES_NTAP, poly[3] + RES_NTAP)
     outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
-    well = (outer[0] - NWELL_TAP, outer[1] - NWELL_TAP, outer[2] + NWELL_TAP, outer[3] + NWELL_TAP)
+    well = (outer[0] - NWELL_DIFF, outer[1] - NWELL_DIFF, outer[2] + NWELL_DIFF, outer[3] + NWELL_DIFF)
 
     # stripes, dummies drawn exactly as segments
     heads = {}

@@ -69,6 +69,24 @@ VIA_SIDE        = 0.055   # via.4a, met2.4
 METAL_SPACE     = 0.14    # met1.2, met2.2
 IMPLANT         = 0.125   # nsdm and psdm enclosure of diffusion
 
+# wells, threshold implant and upper metals
+NWELL_DIFF      = 0.18    # diff/tap.8, diff/tap.10, also around an n-tap
+NWELL_SPACE     = 1.27    # nwell.2a
+NDIFF_NWELL     = 0.34    # diff/tap.9
+LVTN_GATE       = 0.18    # lvtn.4b
+LVTN_FET_SPACE  = 0.415   # lvtn.3b
+VIA2            = 0.20    # via2.1a
+VIA2_SIDE       = 0.04    # via2.4
+VIA2_END        = 0.085   # via2.4a, via2.5
+M3_WIDTH        = 0.30    # met3.1
+M3_SPACE        = 0.30    # met3.2
+M3_VIA2         = 0.065   # met3.4
+VIA3            = 0.20    # via3.1a
+VIA3_SPACE      = 0.20    # via3.2
+M4_VIA3         = 0.065   # met4.3
+CAPM_M3         = 0.14    # capm.3
+CAPM_VIA3       = 0.14    # via3 edge to capm edge inside the plate
+
 GRID = 0.005
 STRIP = VIA + 2 * VIA_SIDE            # metal1 strap over a contact column
 
@@ -189,7 +207,6 @@ RES_PSDM        = 0.11    # psdm around the poly
 RES_NPC         = 0.095   # npc around the poly
 RES_RPM         = 0.20    # rpm.3
 RES_NTAP        = 0.525   # rpm.3 + rpm.6 + nsd.5a
-NWELL_TAP       = 0.18    # nwell around an n-tap
 RES_HEAD = RES_SLOT_LENGTH + RES_SLOT_BORDER
 
 
@@ -223,20 +240,10 @@ def poly_resistor(d, x0, y0, width, length):
 
 
 # ----------------------------------------------------------------------------
-# Upper metals, wells and narrow resistors
+# Narrow resistor and MIM capacitor
 # ----------------------------------------------------------------------------
-VIA2             = 0.20   # via2.1a
-M2_VIA2          = 0.085  # via2.5, on two opposite sides
-M3_VIA2          = 0.065  # m3.4
-M3_SPACE         = 0.30   # m3.2
-VIA3             = 0.20   # via3.1a
-VIA3_SPACE       = 0.20   # via3.2
-M4_VIA3          = 0.065  # m4.3
-CAPM_M3          = 0.14   # capm.3
-CAPM_VIA3        = 0.14   # via3 edge to capm edge inside the plate
-LVTN_GATE        = 0.18   # lvtn.4b
-NWELL_DIFF       = 0.18   # difftap.8, difftap.10
-RES_POLY         = 0.35   # width of res_high_po_0p35
+
+RES_POLY        = 0.35    # width of res_high_po_0p35
 
 
 def narrow_resistor(d, x, y, length, reach_low, reach_high):
@@ -287,15 +294,8 @@ def cap_mim(d, x, y, width, length, tab):
 
 
 # ----------------------------------------------------------------------------
-# Wells, threshold implant and metal3 trunks
+# Metal3 trunks
 # ----------------------------------------------------------------------------
-# More of the drc section of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
-NWELL_SPACE     = 1.27    # nwell.2a
-NDIFF_NWELL     = 0.34    # diff/tap.9
-LVTN_FET_SPACE  = 0.415   # lvtn.3b
-VIA2_SIDE       = 0.04    # via2.4
-VIA2_END        = 0.085   # via2.4a
-M3_WIDTH        = 0.30    # met3.1
 
 
 def via2(d, x, y):

@@ -591,8 +591,10 @@ ringing near 25 MHz. COPY carried 66 fF of wiring against the 5 fF
 estimate, SREF 72 fF, and 15 fF coupled COPY to SREF. The units are now
 strapped straight to their cascodes (note 28), COPY and LOAD have a free
 track beside them, and the reference amplifier sits beside the buses. The
-overshoot is 80 to 87 % with no undershoot at any corner, against the
-bias_loop_stability row of 10 % undershoot.
+overshoot is 80 to 87 % with no undershoot at any corner (make signoff on
+commit b78ad53), against the bias_loop_stability row of 10 % undershoot.
+The overshoot is the feed-forward through the Miller network that the
+bench's own comment describes, and it decays without ringing.
 
 30. G and X2 routes of the drawn bias cell
 ------------------------------------------
@@ -605,7 +607,8 @@ about 16 ps/fF, against 7 ps/fF for G to ground and 4 ps/fF for X2 to
 ground. G and X2 now run on metal4 at opposite ends of each channel, the
 vertical bus of X2 sits on the far side of the array and the unit columns
 are li only. IB1 carries 26.7 fF and IB2 29.0 fF, with 3.8 fF between
-them, and the range deck read 14.96 ns at ff_hot.
+them, and the range deck read 14.96 ns at ff_hot (signoff sim with hm_core
+and hm_bias drawn, the other leaves as schematics).
 
 31. Comparator wiring far above its estimates
 ---------------------------------------------
@@ -618,7 +621,8 @@ each, and comparator_delay_high read 6.12 ns at tt against 3.72 ns on the
 schematic. The cell now uses facing tiers with the two quads side by side,
 the fast trunks placed first with 1.4 um to any other, metal1 only at the
 end of each contact column, and columns of one net joined straight across
-facing tiers. comparator_delay_high reads 4.56 ns at tt.
+facing tiers. comparator_delay_high read 4.56 ns at tt (signoff sim of the
+comp bench on commit 876eff6), before the changes of note 33.
 
 32. Implant and via2 rules in the comparator
 --------------------------------------------
@@ -671,3 +675,8 @@ capacitance at this threshold would miss it again. A trip level that
 follows the upper clamp, for example a replica-biased load of the gain
 stage, or an upper clamp referred to VSS, keeps the gap near 0.3 V at
 every corner and has not been tried.
+
+Moving the output inverter and XMGU one or two tiers away from the input
+quads lengthened stage from 4.2 to 5.7 or 5.0 fF of wiring and gave 14.98
+and 14.95 ns at ff_hot against 14.72 ns in place (scratch range runs on the
+XMGN 0.42/1 attempt), so the inverter stays in the tier next to the quads.

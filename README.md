@@ -59,7 +59,7 @@ Every own row of signoff/hunmira.toml was met in that run. The own rows on the u
 | Trip point sigma of the whole channel at 50 uA | 2.22 % of 50 uA | 200 samples, make trip on commit 392c167, before the leaves were drawn |
 | Trip point sigma of the whole channel at 10 uA | 7.60 % of 10 uA | 200 samples, make trip on commit 392c167, before the leaves were drawn |
 
-Drawing the leaves renumbered the devices, so the same seeds drew other samples. The 30-sample sigma of the transmission error moved from 1.77 to 2.11 % with no change to the core, within that figure's own uncertainty of about 13 %. On 200 samples it reads 1.99 %, against 2.14 % before the leaves were drawn (make mismatch on commit 606d00b), within the design target of 2.0 % and the specification's 2.5 %. A 200-sample sigma carries about 5 % of uncertainty, so the two readings differ by about one and a half of those. The comparator offset sigma at VTH = 1.0 V is 2.30 mV on 200 samples of the drawn comparator. The trip point sigma at 50 uA met its goal of 2.3 % on 200 samples before the leaves were drawn, with the mirror's 2.14 % and the comparator's 0.40 % (2.02 mV over the 0.5 V drop) as its shares, and make trip has not been run on the drawn leaves. The crossing corners that the specification's ranges allow were run on commit 392c167, before the leaves were drawn, and are recorded in doc/crossings.rst. Every row held there except transfer_error_100u, which reads -2.15 % with slow transistors at 1.62 V, 125 C and low passives, and the Mc margin falls to 3.3 mV with fast transistors, high passives and 125 C. Both come from the VCAS offset, which follows the resistor corner. The case is listed in signoff/pending. The comparator current stayed at 57 uA or less at every crossing.
+Drawing the leaves renumbered the devices, so the same seeds drew other samples. The 30-sample sigma of the transmission error moved from 1.77 % (make signoff on commit 38f2aae) to 2.11 % (make signoff on commit b78ad53) with no change to the core, within that figure's own uncertainty of about 13 %. On 200 samples it reads 1.99 %, against 2.14 % before the leaves were drawn (make mismatch on commit 606d00b), within the design target of 2.0 % and the specification's 2.5 %. A 200-sample sigma carries about 5 % of uncertainty, so the two readings differ by about one and a half of those. The comparator offset sigma at VTH = 1.0 V is 2.30 mV on 200 samples of the drawn comparator. The trip point sigma at 50 uA met its goal of 2.3 % on 200 samples before the leaves were drawn, with the mirror's 2.14 % and the comparator's 0.40 % (2.02 mV over the 0.5 V drop) as its shares, and make trip has not been run on the drawn leaves. The crossing corners that the specification's ranges allow were run on commit 392c167, before the leaves were drawn, and are recorded in doc/crossings.rst. Every row held there except transfer_error_100u, which reads -2.15 % with slow transistors at 1.62 V, 125 C and low passives, and the Mc margin falls to 3.3 mV with fast transistors, high passives and 125 C. Both come from the VCAS offset, which follows the resistor corner. The case is listed in signoff/pending. The comparator current stayed at 57 uA or less at every crossing.
 
 ## 2. Pins
 
@@ -148,11 +148,11 @@ Each configuration ended SIGNOFF PASS in the sign-off run (make signoff) of comm
 
 The drawn core is written by layout/hm_core.py. The four matched devices sit in two common-centroid rows under one G strap, each with a dummy at both ends, and the cascode Mc is drawn beside them on shared diffusion. A p-tap ring on VSS encloses the cell. OUT leaves on the far side of Mc, with the VSS column between it and the G and IN straps, because OUT moves against G with a gain of about 15.
 
-The sense resistor hm_iv holds its four 2.5 kOhm segments side by side, with a dummy segment at each end, joined in series by metal1 at alternate ends inside one n-tap ring on VDD, which is the schematic's body. Each dummy is a full segment with both heads tied to VDD, which LVS drops as a shorted device. Each body is drawn so that Magic's extracted length (the drawn body plus 0.16 um) is the schematic's 9.65 um. LVS merges series resistors and does not compare their bodies, so the own row holds the extracted resistance at tt within 1 % of the schematic's 10.001 kOhm, and a body drawn 0.16 um too long would move it by about 1.5 %.
+The sense resistor hm_iv holds its four 2.5 kOhm segments side by side, with a dummy segment at each end, joined in series by metal1 at alternate ends inside one n-tap ring on VDD, which is the schematic's body. Each dummy is a full segment with both heads tied to VDD, which LVS drops as a shorted device. Each body is drawn so that Magic's extracted length (the drawn body plus 0.16 um) is the schematic's 9.65 um. LVS merges series resistors and does not compare their bodies, so the own row holds the extracted resistance at tt within 1 % of the schematic's 10.001 kOhm, and a body drawn 0.16 um too long would move it by about 1.5 % by hand estimate (0.16 of 9.65 um).
 
 The comparator hm_comp is drawn in facing tiers, so that tiers which share a fast net put their tracks side by side, joined across tiers by metal3 trunks. Each input pair is a common-centroid quad with a dummy at each end (IN2 IN1 over IN1 IN2, and the same for the PMOS pair, whose n-well sits on tail_p apart from the VDD well). The fold sources are interdigitated (MPMPMP over PMPMPM) and the cascodes and the bottom mirror sit in pairs with end dummies, each pair's wells and taps symmetric. The enable switches and the bias devices sit at the far end of the cell from the pairs, except XMOD and XMGU, which hold sum_out and stage and sit with the gain stage. The gain stage and the output inverter sit in the tier next to the input quads, because sum_out and stage set the delay at a threshold near VDD, and moving the inverter one or two tiers away cost 0.23 to 0.26 ns of delay_low_threshold (doc/failures.rst, note 33).
 
-The bias cell hm_bias holds its 34 PMOS current units in two rows of 17 with a dummy at each end (pattern CBCACBCDXECBCACBC, the second row turned through 180 degrees), where A is the reference, B Ib1, C Ib2 and D and E the replica currents. Each unit is strapped straight to its own cascode, which sits beside it, so each unit has a source node of its own in the schematic too. The probe unit of the start-up assist sits beside the array, past the dummy. G and X2 leave on metal4 at opposite ends of each routing channel, because coupling between them slows the channel about three times as much as the same capacitance to ground. The two MIM capacitors sit beside the buses, away from the array, and the three _0p35 resistors are drawn straight with the schematic's lengths. The NMOS devices, the IN clamp and the limiter share one row nearest the IN port.
+The bias cell hm_bias holds its 34 PMOS current units in two rows of 17 with a dummy at each end (pattern CBCACBCDXECBCACBC, the second row turned through 180 degrees), where A is the reference, B Ib1, C Ib2 and D and E the replica currents. Each unit is strapped straight to its own cascode, which sits beside it, so each unit has a source node of its own in the schematic too. The probe unit of the start-up assist sits beside the array, past the dummy. G and X2 leave on metal4 at opposite ends of each routing channel, because coupling between them slows the channel about three times as much as the same capacitance to ground (doc/failures.rst, note 30). The two MIM capacitors sit beside the buses, away from the array, and the three _0p35 resistors are drawn straight with the schematic's lengths. The NMOS devices, the IN clamp and the limiter share one row nearest the IN port.
 
 The pictures below are drawn from the GDS by layout/picture.py.
 

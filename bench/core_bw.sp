@@ -23,7 +23,7 @@ CS      IN      0       0.5p
 XBIAS   VDD 0 EN IREF G X2 VCAS NBIAS IN    hm_bias
 XCORE   IN OUT G X2 VCAS 0                  hm_core
 VPR     SNS     OUT     0
-XIV     VDD SNS                             hm_iv
+XIV     VDD SNS RTH                         hm_iv
 XROUTES IN G X2 SNS 0                       hm_routes
 
 .control

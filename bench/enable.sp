@@ -28,14 +28,14 @@ RS    IN   0    100k
 CS    IN   0    0.5p
 
 * threshold and enable drive
-RTH   VTHS VTH  10k
+RVTH  VTHS VTH  10k
 REN   VENS EN   1k
 
 * leaves, IN pin probe, Iout probe and comparator load
 XBIAS   VDD 0 EN IREF G X2 VCAS NBIAS INB   hm_bias
 VPIN    IN   INB  0
 XCORE   IN OUT G X2 VCAS 0                  hm_core
-XIV     VDD SNS                             hm_iv
+XIV     VDD SNS RTH                         hm_iv
 XCOMP   VDD 0 EN VTH SNS NBIAS COMP         hm_comp
 XROUTES IN G X2 SNS 0                       hm_routes
 VPR     SNS  OUT  0

@@ -16,10 +16,10 @@ RS    IN   0    100k
 CS    IN   0    0.5p
 
 * threshold and enable drive
-RTH   VTHS VTH  10k
+RVTH  VTHS VTH  10k
 REN   VENS EN   1k
 
 * channel, Iout probe and comparator load
-XDUT  VDD 0 EN IREF IN VTH COMP OUT SNS hm_channel
+XDUT  VDD 0 EN IREF IN VTH COMP OUT SNS RTH hm_channel
 VPR   SNS  OUT  0
 XLOAD COMP 0 0 VDD VDD COMPB sky130_fd_sc_hd__inv_2

@@ -8,7 +8,7 @@ iv: resistance of hm_iv from VDD to SNS
 * ----------------------------------------------------------------------------
 VDD     VDD     0       {vdd}
 IT      SNS     0       1u
-XIV     VDD SNS                             hm_iv
+XIV     VDD SNS RTH                         hm_iv
 
 .control
 op

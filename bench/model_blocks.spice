@@ -13,11 +13,11 @@ IREF  VDD  IREF 10u
 VENS  VENS 0    {vdd}
 REN   VENS EN   1k
 VTHS  VTHS 0    {vdd-1}
-RTH   VTHS VTH  10k
+RVTH  VTHS VTH  10k
 
 * bias, resistor, routes, comparator and its load
 XBIAS   VDD 0 EN IREF G X2 VCAS NBIAS IN hm_bias
-XIV     VDD SNS hm_iv
+XIV     VDD SNS RTH hm_iv
 XROUTES IN G X2 SNS 0 hm_routes
 XCOMP   VDD 0 EN VTH SNS NBIAS COMP hm_comp
 XLOAD   COMP 0 0 VDD VDD COMPB sky130_fd_sc_hd__inv_2

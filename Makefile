@@ -42,14 +42,16 @@ signoff: layout
 mismatch: build/packages.stamp layout
 	signoff sim $(CONFIG) dc comp_offset --corner tt --samples 200 -j $(JOBS) --out build/mismatch
 
-# 200 mismatch samples of the trip point at 50 and 10 uA at tt, outside CI
+# 200 mismatch samples of the trip point at 50 and 10 uA at tt, in both
+# threshold modes, outside CI
 trip: build/packages.stamp layout
-	signoff sim bench/trip.toml main main_low --corner tt --samples 200 -j $(JOBS) --out build/trip
+	signoff sim bench/trip.toml main main_low main_ith --corner tt --samples 200 -j $(JOBS) --out build/trip
 
 # shortest bench of each block at the crossing corners, outside CI
 CROSSINGS := ff_hot_low,ss_hot_passive_low,ss_cold_passive_low,ff_cold_passive_high,ff_hot_passive_high,ss_cold_high
 crossings: build/packages.stamp layout
 	signoff sim bench/crossings.toml vin dc rout bw margins bias enable comp delay range \
+	  main main_low main_ith \
 	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 test: build/packages.stamp layout

@@ -1,25 +1,10 @@
 * ----------------------------------------------------------------------------
-* fixture.spice: channel testbench fixture
+* fixture.spice: channel testbench fixture, threshold as a voltage
 * ----------------------------------------------------------------------------
 
-* The including deck supplies IIN (into IN from VDD), VTHS (threshold
-* before its 10 kOhm) and VENS (enable before its 1 kOhm).
+* The including deck supplies IIN, VENS and VTHS (threshold before its
+* 10 kOhm). RTH is left open.
 
-.include ip/hm_channel.spice
+.include bench/fixture_channel.spice
 
-* supply and reference
-VDD   VDD  0    {vdd}
-IREF  VDD  IREF 10u
-
-* sense source impedance
-RS    IN   0    100k
-CS    IN   0    0.5p
-
-* threshold and enable drive
 RVTH  VTHS VTH  10k
-REN   VENS EN   1k
-
-* channel, Iout probe and comparator load
-XDUT  VDD 0 EN IREF IN VTH COMP OUT SNS RTH hm_channel
-VPR   SNS  OUT  0
-XLOAD COMP 0 0 VDD VDD COMPB sky130_fd_sc_hd__inv_2

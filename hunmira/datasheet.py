@@ -761,9 +761,11 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
     ]
     text += table(["Parameter", "Unit", *names], parameter_rows(models, corners, plain))
     text += [
-        "The noise figures below are .noise estimates of the output current noise at 50 uA. The kit's",
-        "res_high_po makes no thermal noise in ngspice (isnoisy=0 in its model), so the 4kT/R of the",
-        f"10 kOhm stage is added by hand. The rms figure covers {low:g} kHz to {high:g} MHz.",
+        "The noise figures below are estimates of the current noise at SNS at 50 uA, referred to Iout.",
+        "They add the channel's output current noise from .noise and the 10 kOhm stage's thermal noise,",
+        "taken as the current sqrt(4kT/R) that makes the same voltage at SNS, because the comparator sees",
+        "that voltage in full. The kit's res_high_po makes no thermal noise in ngspice (isnoisy=0 in its",
+        f"model), so that share is added by hand. The rms figure covers {low:g} kHz to {high:g} MHz.",
         "",
     ]
     text += table(["Estimate", "Unit", *names], parameter_rows(models, corners, noise))

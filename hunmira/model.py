@@ -668,12 +668,14 @@ def distortion_pct(channel, curve):
     return thd_pct(time[kept:], output[kept:], frequency)
 
 
-def resistor_noise(resistance, temperature, rout):
-    """Thermal noise of the 10 kOhm stage reaching Iout, which ngspice leaves
-    out because the kit's res_high_po has isnoisy=0:
-        i = sqrt(4kT/R) R/(R + rout)"""
+def resistor_noise(resistance, temperature):
+    """Thermal noise of the 10 kOhm stage as the current at SNS that would
+    make the same voltage, which ngspice leaves out because the kit's
+    res_high_po has isnoisy=0. The comparator sees the resistor's noise
+    voltage in full, not the small share that circulates through rout:
+        i = sqrt(4kT/R)"""
     kelvin = temperature + 273.15
-    return np.sqrt(4 * BOLTZMANN * kelvin / resistance) * resistance / (resistance + rout)
+    return np.sqrt(4 * BOLTZMANN * kelvin / resistance)
 
 
 def band_rms(frequency, density, band):
@@ -742,7 +744,7 @@ def build(run, cells_path):
     delay_rise, delay_fall = predicted_delay(system, curve, table)
     resistance = 1 / admittance.conductance[HELD.index("SNS"), HELD.index("SNS")]
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    resistor_share = resistor_noise(resistance, temperature, min(rout.values()))
+    resistor_share = resistor_noise(resistance, temperature)
     total_density = np.sqrt(noise_density ** 2 + resistor_share ** 2)
 
     figures = {
@@ -811,8 +813,9 @@ def build(run, cells_path):
 
 
 def parameter_table(figures, corner):
-    lines = [f"Model parameters at {corner}. Noise figures are .noise estimates, with the",
-             "10 kOhm stage's thermal noise added by hand (noise_estimate_resistor).",
+    lines = [f"Model parameters at {corner}. Noise figures are .noise estimates at SNS, referred",
+             "to Iout, with the 10 kOhm stage's thermal noise sqrt(4kT/R) added by hand",
+             "(noise_estimate_resistor).",
              "Errors are untrimmed.", "", "| Parameter | Value |", "|---|---|"]
     lines += [f"| {name} | {value:.6g} |" for name, value in figures.items()]
     return "\n".join(lines) + "\n"

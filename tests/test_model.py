@@ -206,8 +206,8 @@ def test_white_noise_band_and_resistor_share():
     density = np.full(frequency.size, 2e-12)
     assert model.band_rms(frequency, density, (1e3, 50e6)) == pytest.approx(2e-12 * np.sqrt(50e6 - 1e3), rel=1e-6)
     thermal = np.sqrt(4 * model.BOLTZMANN * 300.15 / 10e3)
-    assert model.resistor_noise(10e3, 27, 0.0) == pytest.approx(thermal)
-    assert model.resistor_noise(10e3, 27, 990e3) == pytest.approx(thermal / 100)
+    assert model.resistor_noise(10e3, 27) == pytest.approx(thermal)
+    assert model.resistor_noise(10e3, 27) * 1e12 == pytest.approx(1.288, abs=1e-3)
     with pytest.raises(model.ModelError):
         model.band_rms(frequency, density, (10, 50e6))
 

@@ -235,6 +235,29 @@ def read_wave(run):
     return wave
 
 
+def read_trip_points(run, corners):
+    """Trip error of each mode at each corner, from the benches' own logs,
+    which print it at corners where no row judges it."""
+    points = {}
+    for bench, name, label in TRIP_POINTS:
+        for corner in corners:
+            log = Path(run) / "spec" / bench / corner.name / "run.log"
+            if not log.is_file():
+                raise DatasheetError(f"no {bench} run at {corner.name}: {log}")
+            try:
+                found = spice.figures(log.read_text())
+            except spice.SpiceError as error:
+                raise DatasheetError(str(error)) from None
+            if name not in found:
+                raise DatasheetError(f"{log} prints no {name}")
+            points.setdefault(label, []).append(found[name])
+    return points
+
+
+def trip_rows(points):
+    return [[label, *(f"{value:+.2f}" for value in values)] for label, values in points.items()]
+
+
 # ----------------------------------------------------------------------------
 # Results per corner
 # ----------------------------------------------------------------------------
@@ -550,6 +573,23 @@ def plot_trip(wave, path, stamp):
     save(pyplot, figure, path, stamp)
 
 
+def plot_modes(points, corners, limits, path, stamp):
+    pyplot = plotting()
+    figure, axes = pyplot.subplots(figsize=(6, 3.2))
+    positions = np.arange(len(corners))
+    width = 0.8 / len(points)
+    for index, (label, values) in enumerate(points.items()):
+        axes.bar(positions + (index - (len(points) - 1) / 2) * width, values, width, label=label)
+    for limit, style in limits:
+        axes.axhline(limit, color="black", linewidth=0.7, linestyle=style)
+        axes.axhline(-limit, color="black", linewidth=0.7, linestyle=style)
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set_xticks(positions, [corner.name for corner in corners])
+    axes.set_ylabel("trip current error (%)")
+    axes.legend(loc="lower left", fontsize=7)
+    save(pyplot, figure, path, stamp)
+
+
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
@@ -624,10 +664,22 @@ PINS = [
     ["COMP", "output", "high while SNS is below VTH"],
     ["OUT", "output", "core output current, into SNS"],
     ["SNS", "output", "resistor node, at VDD - R x Iout"],
+    ["RTH", "analog", "low end of the replica resistor, tied to VTH in current mode, open in voltage mode"],
 ]
 
+# strapping of the two threshold modes
+MODES = [
+    ["Voltage", "open", "driven as a voltage", "(VDD - VTH)/R", "follows R's corner and temperature"],
+    ["Current", "tied to VTH", "ITH sunk from VTH and RTH", "ITH x Rth/R", "follows the match of Rth to R"],
+]
 
-def document(config, info, result_lines, models, mismatch, pending, plots, leaves):
+# figures of the trip point in each mode, by bench
+TRIP_POINTS = (("main",     "trip_error_pct", "voltage mode, 50 uA"),
+               ("main_ith", "trip_50u_pct",   "current mode, 50 uA"),
+               ("main_ith", "trip_10u_pct",   "current mode, 10 uA"))
+
+
+def document(config, info, result_lines, models, mismatch, pending, plots, leaves, trips):
     corners = config.corners
     names = [corner.name for corner in corners]
     vdd = [corner.vdd for corner in corners]
@@ -682,7 +734,27 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
         "",
     ]
 
-    text += title("Operating conditions", "=", 3)
+    text += title("Threshold modes", "=", 3)
+    text += [
+        "The threshold can be set in two ways, chosen by wiring. In voltage mode VTH is driven as a voltage",
+        "and the trip current is (VDD - VTH)/R, so it follows the resistor's corner and temperature. In",
+        "current mode RTH, the low end of a replica of the sense resistor in hm_iv, is tied to VTH and the",
+        "threshold current ITH is sunk from that node. COMP then rises where R x Iout exceeds Rth x ITH,",
+        "which does not depend on the resistor corner, because both strings are the same segments",
+        "interleaved in one row. The strapping is listed below.",
+        "",
+    ]
+    text += table(["Mode", "RTH", "VTH", "Trip current", "Accuracy"], MODES)
+    text += [
+        "The trip error of each mode at each corner is listed below in percent of the threshold current.",
+        "Voltage mode takes VTH = VDD - 0.5 V through 10 kOhm. Current mode takes ITH from an ideal",
+        "source with 10 MOhm and 0.2 pF to VSS, which stand for the integrator's cascoded sink.",
+        "",
+    ]
+    text += table(["Mode and threshold", *names], trip_rows(trips))
+    text += figure(plots["modes"], f"Trip current error against corner in both modes ({short}).")
+
+    text += title("Operating conditions", "=", 4)
     text += ["The channel is specified over the conditions below.", ""]
     text += table(["Parameter", "Min", "Typ", "Max", "Unit"], [
         ["Supply voltage VDD", f"{min(vdd):g}", "", f"{max(vdd):g}", "V"],
@@ -697,7 +769,7 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
         ["V(IN) with EN low and 100 uA from the source", f"{disabled.maximum / 1000:g}", "V", disabled.name],
     ])
 
-    text += title("Results", "=", 4)
+    text += title("Results", "=", 5)
     text += [
         f"The table below gives every row of the specification and every own row of the sign-off",
         f"configuration at each corner ({', '.join(names)}). A row that is stated at fewer corners is marked",
@@ -708,9 +780,9 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
     text += table(["Row", "Limit", *names, "Netlist"], result_lines)
     text += [f"The figures come from {source}.", ""]
 
-    text += title("Plots", "=", 5)
+    text += title("Plots", "=", 6)
     text += ["The plots below are drawn from the same run, which each caption names.", ""]
-    text += title("Transfer error", "-", "5.1")
+    text += title("Transfer error", "-", "6.1")
     text += [
         "The transfer error (Iout - Iin)/Iin is plotted against the input current at every corner from",
         "the model bench's static sweep. Above about 15 uA the error follows the slope of the transfer,",
@@ -725,7 +797,7 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
         "",
     ]
     text += table(["Corner", "MM1 in triode above (uA)", "MM2 in triode above (uA)"], triode_rows(models, corners))
-    text += title("Frequency response", "-", "5.2")
+    text += title("Frequency response", "-", "6.2")
     text += [
         "The magnitude of Iout/Iin at 50 uA is plotted at every corner. Solid lines are the AC run of the",
         "whole channel on transistors and dashed lines the model at the same frequencies. The dotted",
@@ -733,7 +805,7 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
         "",
     ]
     text += figure(plots["response"], f"|Iout/Iin| against frequency, transistors solid and model dashed ({short}).")
-    text += title("Trip waveform", "-", "5.3")
+    text += title("Trip waveform", "-", "6.3")
     text += [
         f"The main testbench drives a 4.3 us triangle from 10 to 90 uA and back into the channel with",
         f"VTH = VDD - 0.5 V. The waveform below is its run at {TRIP_CORNER}. The input current is the source",
@@ -741,7 +813,7 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
         "",
     ]
     text += figure(plots["trip"], f"Input and output current, SNS, VTH and COMP at {TRIP_CORNER} ({short}).")
-    text += title("Layout", "-", "5.4")
+    text += title("Layout", "-", "6.4")
     text += [
         "Every leaf is drawn by its own script under layout/ and signed off alone by its own",
         "configuration, which runs DRC in KLayout's deck and Magic's rules, LVS and a capacitance-only",
@@ -753,7 +825,7 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
     for leaf in leaves:
         text += figure(f"{leaf.name}.png", f"Layout of {leaf.name}.")
 
-    text += title("Model parameters", "=", 6)
+    text += title("Model parameters", "=", 7)
     text += [
         "The model bench builds an error and noise model of the channel from block runs at each corner.",
         "Its parameters are listed below, with every error untrimmed.",
@@ -780,7 +852,7 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
     text += table(["Corner", "Model BW (MHz)", "Transistor BW (MHz)", "BW error (%)",
                    "Predicted delay (ns)", "Transistor delay (ns)"], compared_rows(models, corners))
 
-    text += title("Not met", "=", 7)
+    text += title("Not met", "=", 8)
     if pending:
         text += ["The items below are not met yet and are listed as pending, each with its reason.", ""]
         text += table(["Item", "Reason"], pending)
@@ -868,18 +940,22 @@ def build(run, config_path, doc, readme, pending_path, command, leaf_runs="build
     result_lines = result_rows(run, config, values, extracted)
     models = read_models(run, config.corners)
     wave = read_wave(run)
+    trips = read_trip_points(run, config.corners)
     mismatch = [*mismatch_rows(values), *recorded_mismatch(readme)]
     pending = read_pending(pending_path)
     info = describe_run(run, command)
 
     plots = {"transfer": "datasheet_transfer.png", "response": "datasheet_response.png",
-             "trip": "datasheet_trip.png"}
-    text = document(config, info, result_lines, models, mismatch, pending, plots, leaves)
+             "trip": "datasheet_trip.png", "modes": "datasheet_modes.png"}
+    text = document(config, info, result_lines, models, mismatch, pending, plots, leaves, trips)
     doc.mkdir(parents=True, exist_ok=True)
     stamp = f"Hunmira, {run_name(info)}"
     plot_transfer(models, config.corners, doc / plots["transfer"], stamp)
     plot_response(models, config.corners, doc / plots["response"], stamp)
     plot_trip(wave, doc / plots["trip"], stamp)
+    limits = [(row.maximum, style) for name, style in (("trip_point_current", "--"), ("trip_point_current_low", ":"))
+              for row in config.rows if row.name == name]
+    plot_modes(trips, config.corners, limits, doc / plots["modes"], stamp)
     (doc / "datasheet.rst").write_text(text)
     return info
 

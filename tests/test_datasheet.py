@@ -133,6 +133,13 @@ def make_run(tmp_path, values=VALUES):
     rows = [f"{t:e} 1.5 {t:e} 1.12 {t:e} 0 {t:e} 1e-5" for t in np.linspace(0, 2e-6, 5)]
     (main / "main_wave.txt").write_text("\n".join(rows) + "\n")
 
+    for corner, offset in (("tt", 0.0), ("ss", 0.5)):
+        for bench, text in (("main", f"trip_error_pct = {1.2 + offset}\n"),
+                            ("main_ith", f"trip_50u_pct = {1.0 + offset}\ntrip_10u_pct = {2.1 + offset}\n")):
+            folder = run / "spec" / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.log").write_text(text)
+
     (tmp_path / "README.md").write_text(
         "| Figure | Value | Run |\n|---|---|---|\n"
         "| Transmission error sigma at 50 uA | 2.11 % | 200 samples, make mismatch |\n"
@@ -314,6 +321,17 @@ def test_triode_record_mismatch_fails(tmp_path):
 # Trip waveform and the whole document
 # ----------------------------------------------------------------------------
 
+def test_trip_points_of_both_modes(tmp_path):
+    run, config_path = make_run(tmp_path)
+    corners = datasheet.read_config(config_path).corners
+    points = datasheet.read_trip_points(run, corners)
+    assert points["current mode, 10 uA"] == [2.1, 2.6]
+    assert datasheet.trip_rows(points)[0] == ["voltage mode, 50 uA", "+1.20", "+1.70"]
+    (run / "spec" / "main_ith" / "tt" / "run.log").write_text("trip_10u_pct = 2.1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_trip_points(run, corners)
+
+
 def test_source_points():
     times, currents = datasheet.source_points("IIN VDD IN pwl(0 10u 100n 10u 2.1u 90u)\n")
     assert np.allclose(times, [0, 100e-9, 2.1e-6])
@@ -358,7 +376,8 @@ def test_build_writes_document(tmp_path, monkeypatch):
     assert "hunmira:spec:comparator_offset_sigma_low" in text
     assert "1.857 (sigma of 30 samples)" in text
     assert ".. figure:: hm_bias.png" in text
-    for name in ("transfer", "response", "trip"):
+    assert "current mode, 10 uA" in text
+    for name in ("transfer", "response", "trip", "modes"):
         size = (tmp_path / "doc" / f"datasheet_{name}.png").stat().st_size
         assert 0 < size < 100_000
 
@@ -372,7 +391,8 @@ def test_changed_input_is_named(tmp_path, monkeypatch):
     assert "changed since the run: bench/main.sp" in datasheet.run_words(info)
 
 
-@pytest.mark.parametrize("missing", ["spec/main/ss/main_wave.txt", "spec/values.csv", "spec/model/tt/response.csv"])
+@pytest.mark.parametrize("missing", ["spec/main/ss/main_wave.txt", "spec/values.csv", "spec/model/tt/response.csv",
+                                     "spec/main_ith/ss/run.log"])
 def test_build_fails_and_writes_nothing(tmp_path, monkeypatch, missing):
     monkeypatch.chdir(ROOT)
     run, config = make_run(tmp_path)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# hm_iv.py: draws the sense resistor from its schematic
+# hm_iv.py: sense and replica strings, drawn from the schematic
 # ----------------------------------------------------------------------------
 
 import sys
@@ -9,8 +9,9 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sky130 import (CONT, IMPLANT, LICON_SPACE, NWELL_DIFF, RES_HEAD, RES_NPC, RES_NTAP,  # noqa: E402
-                    RES_PSDM, RES_RPM, RES_SPACE, TAP_LICON, VIA, VIA_END, Drawing,
-                    poly_resistor, resolve, ring_contacts, schematic_lines, snap)
+                    RES_PSDM, RES_RPM, RES_SPACE, TAP_LICON, VIA, VIA_END, VIA_SPACE,
+                    Drawing, poly_resistor, resolve, ring_contacts, schematic_lines, snap,
+                    spread)
 
 SCHEMATIC = Path("ip/hm_iv.spice")
 OUTPUT = Path("build/layout/hm_iv.gds")
@@ -20,10 +21,10 @@ OUTPUT = Path("build/layout/hm_iv.gds")
 # ----------------------------------------------------------------------------
 
 # Segments side by side, left to right; "-" is an end dummy
-ROW = "-AAAA-"
+ROW = "-ABBAABBA-"
 
 # each letter is one series string, from its first net to its last
-STRINGS = {"A": ("VDD", "SNS")}
+STRINGS = {"A": ("VDD", "SNS"), "B": ("VDD", "RTH")}
 
 # widths that the kit's Magic extracts under each name
 MODEL_WIDTH = {
@@ -71,20 +72,22 @@ def read_schematic(path):
 
 
 def chain(segments, start, stop):
-    """Segments of one string in order, each as (name, entry net, exit net)."""
+    """Segments of one string in order, each as (name, entry net, exit net).
+
+    The walk runs back from the last net, because every string starts on VDD."""
     left = list(segments)
     ordered = []
-    net = start
-    while net != stop:
+    net = stop
+    while net != start:
         found = [segment for segment in left if net in segment[1:]]
         if len(found) != 1:
             sys.exit(f"hm_iv.py: {len(found)} segments on {net}, the string from "
                      f"{start} to {stop} must be a plain series")
         name, first, second = found[0]
         left.remove(found[0])
-        following = second if first == net else first
-        ordered.append((name, net, following))
-        net = following
+        previous = second if first == net else first
+        ordered.insert(0, (name, previous, net))
+        net = previous
     return ordered, left
 
 
@@ -121,6 +124,13 @@ def assign(pattern, segments):
 # Drawing
 # ----------------------------------------------------------------------------
 
+def via_array(d, head):
+    x0, y0, x1, y1 = head
+    for x in spread(x0 + VIA_END, x1 - VIA_END, VIA, VIA + VIA_SPACE):
+        for y in spread(y0 + VIA_END, y1 - VIA_END, VIA, VIA + VIA_SPACE):
+            d.square("via", x, y, VIA)
+
+
 def draw(slots, width, length):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("hm_iv")
@@ -142,8 +152,9 @@ def draw(slots, width, length):
         heads.setdefault(bottom_net, []).append(("bottom", x0, bottom))
         heads.setdefault(top_net, []).append(("top", x0, top))
 
-    # series joins in metal1 at alternate ends
+    # series joins at alternate ends
     ports = {}
+    bridges = []
     for net, ends in heads.items():
         if net == SUPPLY:
             for side, _, (x0, y0, x1, y1) in ends:
@@ -154,13 +165,28 @@ def draw(slots, width, length):
         elif len(ends) == 1:
             ports[net] = ends[0]
         else:
-            sides = {side for side, _, _ in ends}
-            columns = sorted(x for _, x, _ in ends)
-            between = [x for x in xs if columns[0] < x < columns[-1] and x not in columns]
-            if len(ends) != 2 or len(sides) != 1 or between:
-                sys.exit(f"hm_iv.py: {net} joins heads that are not neighbours at one end")
-            y0, y1 = ends[0][2][1], ends[0][2][3]
-            d.rect("met1", columns[0], y0, columns[-1] + width, y1)
+            ends.sort(key=lambda end: end[1])
+            first, last = xs.index(ends[0][1]), xs.index(ends[-1][1])
+            if len(ends) != 2 or ends[0][0] != ends[1][0]:
+                sys.exit(f"hm_iv.py: {net} joins heads that are not at one end")
+            (side, _, (x0, y0, _, y1)), (_, _, (_, _, x1, _)) = ends
+            if last == first + 1:
+                d.rect("met1", x0, y0, x1, y1)
+            else:
+                bridges.append((side, first, last, net))
+                d.rect("met2", x0, y0, x1, y1)
+                for _, _, head in ends:
+                    via_array(d, head)
+
+    # bridges over the row on metal2, clear of each other and of the port exits
+    for side, first, last, net in bridges:
+        for other_side, other_first, other_last, other in bridges:
+            overlap = first <= other_last and other_first <= last
+            if other != net and other_side == side and overlap:
+                sys.exit(f"hm_iv.py: bridges {net} and {other} overlap at the {side} end")
+        for port, (port_side, x, _) in ports.items():
+            if port_side == side and first <= xs.index(x) <= last:
+                sys.exit(f"hm_iv.py: bridge {net} crosses the exit of {port}")
 
     # port heads leave through the ring on metal2
     for net, (side, _, (hx0, hy0, hx1, hy1)) in ports.items():

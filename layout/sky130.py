@@ -64,6 +64,7 @@ LI_SPACE        = 0.17    # li.3
 MCON_SPACE      = 0.19    # mcon.2
 M1_MCON         = 0.06    # met1.5
 VIA             = 0.15    # via.1a
+VIA_SPACE       = 0.17    # via.2
 VIA_END         = 0.085   # via.5a, met2.5
 VIA_SIDE        = 0.055   # via.4a, met2.4
 METAL_SPACE     = 0.14    # met1.2, met2.2

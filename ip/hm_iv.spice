@@ -10,20 +10,20 @@
 * n-well, each centred on the row's middle.
 .subckt hm_iv VDD SNS RTH
 
-* sense string: four 2.5 kOhm segments, 1.41 um wide (the kit's _1p41
+* sense string: four 2.5 kOhm segments, 2.85 um wide (the kit's _2p85
 * model) for matching. Note that the body terminal sits on VDD, because the
 * resistors are drawn over an n-well tied to the supply to keep substrate
 * noise off SNS.
-XR1 VDD n1  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
-XR2 n1  n2  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
-XR3 n2  n3  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
-XR4 n3  SNS VDD sky130_fd_pr__res_high_po_1p41 l=9.65
+XR1 VDD n1  VDD sky130_fd_pr__res_high_po_2p85 l=20.7
+XR2 n1  n2  VDD sky130_fd_pr__res_high_po_2p85 l=20.7
+XR3 n2  n3  VDD sky130_fd_pr__res_high_po_2p85 l=20.7
+XR4 n3  SNS VDD sky130_fd_pr__res_high_po_2p85 l=20.7
 
 * replica string: the same segments at the same voltages (VTH sits where
 * SNS sits at the trip), so Rth/R holds to the segments' mismatch
-XRT1 VDD t1  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
-XRT2 t1  t2  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
-XRT3 t2  t3  VDD sky130_fd_pr__res_high_po_1p41 l=9.65
-XRT4 t3  RTH VDD sky130_fd_pr__res_high_po_1p41 l=9.65
+XRT1 VDD t1  VDD sky130_fd_pr__res_high_po_2p85 l=20.7
+XRT2 t1  t2  VDD sky130_fd_pr__res_high_po_2p85 l=20.7
+XRT3 t2  t3  VDD sky130_fd_pr__res_high_po_2p85 l=20.7
+XRT4 t3  RTH VDD sky130_fd_pr__res_high_po_2p85 l=20.7
 
 .ends hm_iv

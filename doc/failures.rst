@@ -680,3 +680,20 @@ Moving the output inverter and XMGU one or two tiers away from the input
 quads lengthened stage from 4.2 to 5.7 or 5.0 fF of wiring and gave 14.98
 and 14.95 ns at ff_hot against 14.72 ns in place (scratch range runs on the
 XMGN 0.42/1 attempt), so the inverter stays in the tier next to the quads.
+
+34. Replica string against its mismatch row
+-------------------------------------------
+
+The replica string was first drawn from the sense string's segments,
+four _1p41 segments of l = 9.65 um each, interleaved as ABBAABBA. The
+kit's res_high_po model draws both a body term that falls with the square
+root of the area and a term on each head, so each string spread by 0.36 %
+and Rth/R by 0.53 % on 200 samples at tt (signoff sim of the iv bench on
+the extracted cell), against the 0.4 % that the design review allowed for
+it. At a fixed resistance the body area grows with the square of the
+width, and the kit extracts only fixed widths, so the next step up was
+taken: both strings are now four _2p85 segments of l = 20.7 um, which
+read 0.27 % on 30 samples in the hm_iv configuration. The cell grew from
+20.65 x 16.04 um to 35.05 x 27.09 um, and the larger body capacitance on
+SNS moved delay_low_threshold at ff_hot from 14.84 to 14.97 ns (signoff sim
+of the range bench on the extracted leaves), against 15 ns.

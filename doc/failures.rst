@@ -695,5 +695,6 @@ width, and the kit extracts only fixed widths, so the next step up was
 taken: both strings are now four _2p85 segments of l = 20.7 um, which
 read 0.27 % on 30 samples in the hm_iv configuration. The cell grew from
 20.65 x 16.04 um to 35.05 x 27.09 um, and the larger body capacitance on
-SNS moved delay_low_threshold at ff_hot from 14.84 to 14.97 ns (signoff sim
-of the range bench on the extracted leaves), against 15 ns.
+SNS moved delay_low_threshold at ff_hot from 14.84 ns (sign-off run of
+commit b78ad53) to 14.97 ns (signoff sim of the range bench on the
+extracted leaves with the new cell), against 15 ns.

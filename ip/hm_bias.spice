@@ -157,9 +157,9 @@ XMCIB2_16  IB2    VCP    SIB2_16 VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5 
 * Same unit devices as the core at the same current densities, so REPG
 * follows core node G at 50 uA input over corners.
 XMPRG1     SRG1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ with XMPRG2, near one Mb1 unit's Ib1/4
-XMCRG1     VCAS   VCP    SRG1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMCRG1     REPG   VCP    SRG1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
 XMPRG2     SRG2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMCRG2     VCAS   VCP    SRG2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCRG2     REPG   VCP    SRG2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XMPRI1     SRI1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ with RG, one MM1 unit's share at 50 uA
 XMCRI1     REPIN  VCP    SRI1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
 XMPRI2     SRI2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
@@ -168,7 +168,24 @@ XMPRI3     SRI3   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  
 XMCRI3     REPIN  VCP    SRI3   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XMREPM     REPIN  REPG   VSS    VSS  sky130_fd_pr__nfet_01v8     w={w_mirror}  l=0.7 ad={0.29*w_mirror}  as={0.29*w_mirror}  pd={2*w_mirror+0.58}  ps={2*w_mirror+0.58}  $ one MM1 unit at about (Iin + Ib1)/6
 XMREPB     REPG   REPG   REPIN  VSS  sky130_fd_pr__nfet_01v8     w={w_shifter} l=0.4 ad={0.29*w_shifter} as={0.29*w_shifter} pd={2*w_shifter+0.58} ps={2*w_shifter+0.58} $ one Mb1 unit at about Ib1/4
-XROFS      VCAS   REPG   VSS         sky130_fd_pr__res_high_po_0p35 l=58                                                  $ offset, about 290 mV at 5 uA, keeps Mb2 saturated at 100 uA when hot
+
+* ----------------------------------------------------------------------------
+* VCAS offset
+* ----------------------------------------------------------------------------
+* VCAS sits above REPG by the difference of two Vgs at one source node:
+* the follower XMFOLLOW drops from REPG at low current density and the
+* diode XMDIODE rises to VCAS at high density. Both have the same body
+* bias, so the threshold cancels and the offset follows the overdrive of
+* Mb2 and Mc over process and temperature, whatever the resistor corner.
+* The pair is lvt because a standard follower leaves OFFSET near 0.2 V,
+* where the sink falls out of saturation at the hot corners.
+XMPOF1     SOF1   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ with XMPOF2, 5 uA into the diode, one unit in each array row
+XMCOF1     VCAS   VCP    SOF1   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same cascode as the reference
+XMPOF2     SOF2   PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=1.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMCOF2     VCAS   VCP    SOF2   VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.5  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMDIODE    VCAS   VCAS   OFFSET VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=2.7  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ W/L 0.74 at 5 uA: 285 to 298 mV over the follower at 125 C, 212 to 223 mV at -40 C
+XMFOLLOW   VDD    REPG   OFFSET VSS  sky130_fd_pr__nfet_01v8_lvt w=13.25 l=1    ad=3.8425 as=3.8425 pd=27.08  ps=27.08  $ W/L 13 near weak inversion; the W of one Mb1 unit keeps the row height
+XMSINK     OFFSET NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.5   l=1    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ three quarters of MREF, 1.4 to 2.0 uA left for the follower
 XCDEC      VCAS   VSS                sky130_fd_pr__cap_mim_m3_1  w=16    l=16                                             $ holds VCAS against Mc gate coupling
 
 .ends hm_bias

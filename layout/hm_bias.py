@@ -28,7 +28,7 @@ OUTPUT = Path("build/layout/hm_bias.gds")
 # Each letter is a group of units. The second row is the first turned
 # through 180 degrees, and X marks the one place where an odd unit of
 # Ib1 faces an odd unit of the replica input current.
-UNIT_ROW = "CBCACBCDXECBCACBC"
+UNIT_ROW = "CBCACBCDXFECBCACBC"
 ODD_PAIR = ("B", "E")
 GROUPS = {
     "A": ("XMPREF", "XMCREF"),
@@ -36,19 +36,22 @@ GROUPS = {
     "C": ("XMPIB2_", "XMCIB2_"),
     "D": ("XMPRG", "XMCRG"),
     "E": ("XMPRI", "XMCRI"),
+    "F": ("XMPOF", "XMCOF"),
 }
 PROBE = "XMPPR"                       # beside the array, past the dummy
 
 # Other devices, left to right, in rows from the bottom up. The reference
-# amplifier, the switch on G and the IN clamp sit nearest the buses.
+# amplifier, the switch on G and the IN clamp sit nearest the buses. The
+# offset pair sits beside the amplifier's inputs, because a row's lvt
+# devices must be side by side under one implant.
 NMOS_ROWS = [
     ["XMREPB", "XMREPM", "XMINVN", "XMOFFREF", "XMOFFNB", "XMOFFVC", "XMOFFCP", "XMAIN",
      "XMAS", "XMASL", "XMNPR", "XMNCB", "XMREF", "XMCOPY", "XMTAIL", "XMIN1", "XMIN2",
-     "XMOFFG", "XMCLAMP", "XMLIMIT"],
+     "XMDIODE", "XMFOLLOW", "XMSINK", "XMOFFG", "XMCLAMP", "XMLIMIT"],
 ]
 PMOS_ROW = ["XMINVP", "XMOFFPG", "XMOFFLD", "XMOFFPR", "XMAIP", "XMSWCB", "XMPCB",
             "XMLD1", "XMLD2"]
-RESISTOR_LINES = [["XROFS"], ["XRZ", "XRNB"]]
+RESISTOR_LINES = [["XRZ", "XRNB"]]
 CAPACITORS = ["XCC", "XCDEC"]         # stacked, beside the buses
 
 # Core nodes G and X2, the input and the reference loop's inner nodes are

@@ -698,3 +698,34 @@ read 0.27 % on 30 samples in the hm_iv configuration. The cell grew from
 SNS moved delay_low_threshold at ff_hot from 14.84 ns (sign-off run of
 commit b78ad53) to 14.97 ns (signoff sim of the range bench on the
 extracted leaves with the new cell), against 15 ns.
+
+35. VCAS offset that followed the resistor corner
+-------------------------------------------------
+
+VCAS sat above a replica of G by a res_high_po drop at 5 uA, so the offset
+followed the resistor corner. With low passives transfer_error_100u read
+-2.15 % (slow transistors, 1.62 V, 125 C), and with high passives Mc kept
+3.3 mV at OUT = 0.5 V (fast transistors, 1.98 V, 125 C), in make crossings
+on commit 392c167. An ideal source in place of the resistor showed the
+window: at 125 C the offset must lie between about 0.28 V (the 100 uA
+error reaches -1.90 % at ss) and 0.315 V (Mc keeps 36 mV at ss), at every
+resistor corner, and at 27 C and -40 C anything from 0.20 to 0.34 V
+passes. The offset is now the difference of two gate-source voltages at
+one source node, a follower from the replica of G at low current density
+and a diode to VCAS at 5 uA and high density, so the threshold cancels
+and the offset follows the overdrive of Mb2 and Mc. The attempts are
+listed below, each a signoff sim of the margins and dc benches at the
+eleven corners on the extracted leaves of a scratch tree.
+
+==============================================  ==========================================================
+Pair                                            Outcome
+==============================================  ==========================================================
+nfet_01v8, diode W=2 L=3, follower 13.25/1      OFFSET at 0.21 V puts the sink in triode, Mc 27.8 mV at ss
+nfet_01v8_lvt, diode L=3                        offset 314 mV at ss, Mc 40.6 mV at ss
+nfet_01v8_lvt, diode L=2.5                      offset 286 mV at ss, 100 uA error near -1.85 % at ss
+nfet_01v8_lvt, diode L=2.7                      Mc 54.0 mV at ss, Mb2 118.2 mV at ff, kept
+==============================================  ==========================================================
+
+The offset reads 285 to 298 mV at 125 C and 212 to 223 mV at -40 C, the
+same at either resistor corner. The pair adds about 6.5 uA of supply
+current.

@@ -633,7 +633,7 @@ DIAGRAM = r"""
                                    VDD
                                     |
                               +-----------+
-                              |   hm_iv   |
+                              |   hm_iv   |---- RTH (to VTH in current mode)
                               |  10 kOhm  |
                               +-----------+
                                     |
@@ -714,7 +714,8 @@ def document(config, info, result_lines, models, mismatch, pending, plots, leave
         "device, and Ib2 into its source node X2 cancels the offset of the input side. The output side",
         "is a scaled replica of the input side at 39 uA, where Mb2 reaches the current density of Mb1,",
         "and MM2 is 8/6 of MM1, so the cancellation tracks process and temperature. The cascode Mc keeps the swing",
-        "of OUT away from Mb2, and its gate VCAS follows a replica of G.",
+        "of OUT away from Mb2. Its gate VCAS sits above a replica of G by the difference of two gate-source",
+        "voltages, which follows the overdrive of Mb2 and Mc and not the resistor corner.",
         "",
         "While EN is low a switch in hm_bias holds IN near VSS. After EN rises a diode-connected limiter",
         "holds IN below 1.2 V until the core has started. The channel is built from four cells, as shown",

@@ -2,12 +2,12 @@
 
 Hunmira is a current-sense channel for the peak-current-mode controller of a buck converter on SKY130. A sense current of 5 to 100 uA enters IN and is copied by a triode-region current mirror into a 10 kOhm res_high_po resistor from VDD. A two-stage continuous-time comparator raises COMP while the resistor voltage SNS is below the threshold VTH. The mirror holds IN below 200 mV at 100 uA and passes 50 MHz of small-signal bandwidth at every corner.
 
-The mirror devices MM1 and MM2 both work in triode. A diode-connected level shifter Mb1, biased by the constant Ib1, holds IN one gate-source voltage below the mirror gate G. On the output side the shifter Mb2 conducts the output current as a common-gate device, and Ib2 into its source node X2 cancels the offset of the input side. The output side is a scaled replica of the input side at 39 uA, where Mb2 reaches Mb1's current density (MM2 is 8/6 of MM1), so the cancellation holds over process and temperature. The shifters run near weak inversion, which keeps the slope of the transfer within about 3 % over the corners (0.977 at ff_hot to 1.010 at ss_cold, a straight-line fit to the model bench's sweeps in scratch run model_t8 of failure note 20) and holds the untrimmed error within 10 % down to 5 uA (section 1). A cascode Mc, whose gate VCAS follows a replica of G, keeps the swing of OUT off Mb2. While EN is low a switch in hm_bias holds IN near VSS, and a diode-connected limiter holds IN below 1.2 V while the core comes up after EN rises.
+The mirror devices MM1 and MM2 both work in triode. A diode-connected level shifter Mb1, biased by the constant Ib1, holds IN one gate-source voltage below the mirror gate G. On the output side the shifter Mb2 conducts the output current as a common-gate device, and Ib2 into its source node X2 cancels the offset of the input side. The output side is a scaled replica of the input side at 39 uA, where Mb2 reaches Mb1's current density (MM2 is 8/6 of MM1), so the cancellation holds over process and temperature. The shifters run near weak inversion, which keeps the slope of the transfer within about 3 % over the corners (0.977 at ff_hot to 1.010 at ss_cold, a straight-line fit to the model bench's sweeps in scratch run model_t8 of failure note 20) and holds the untrimmed error within 10 % down to 5 uA (section 1). A cascode Mc keeps the swing of OUT off Mb2. Its gate VCAS sits above a replica of G by the difference of the gate-source voltages of two nfet_01v8_lvt at one source node, a follower at low current density and a diode at high density, so the offset follows the overdrive of Mb2 and Mc and not the resistor corner. While EN is low a switch in hm_bias holds IN near VSS, and a diode-connected limiter holds IN below 1.2 V while the core comes up after EN rises.
 
 ```
           VDD ──────────────┬──────────────────────────┐
                             │                       hm_iv
- IREF ──► hm_bias ── IB1 ───┼──┐                   10 kOhm res_high_po
+ IREF ──► hm_bias ── IB1 ───┼──┐                   10 kOhm res_high_po, replica to RTH
    EN ──►    │    ── IB2 ───┼──┼──┐                    │
              │    ── VCAS ──┼──┼──┼──┐                 ├── SNS ──► hm_comp (−)
              └─── NBIAS ────┼──┼──┼──┼─────────┐       │          VTH ──► (+) ──► COMP
@@ -75,6 +75,7 @@ The channel's pins are listed below. The cell hm_channel brings OUT and SNS out 
 | COMP | output | high while SNS is below VTH, that is while Iin exceeds the threshold current |
 | OUT | output | core output current, into SNS |
 | SNS | output | resistor node, VDD - R x Iout |
+| RTH | analog | low end of the replica resistor in hm_iv. Tied to VTH in current mode, with the threshold current sunk from that node, and left open in voltage mode |
 
 The threshold range covers sense currents of 5 to 100 uA at every corner. The transfer is a straight line whose slope follows temperature about a pivot near 39 uA, where Mb2 reaches the current density of Mb1, so the untrimmed error grows towards both ends of the range. The own rows hold it within 10 % at 5 uA, 5 % at 10 uA and 2 % at 100 uA at every corner (section 1).
 

@@ -93,5 +93,7 @@ temperature, from -16.3 to +25.6 %, and only the tt row is held. In current
 mode it stays within +1.75 to +2.37 % at 50 uA against the +/-3 % rows and
 within +2.69 to +7.30 % at 10 uA against +/-8 %. The remaining error is
 positive at every corner. It comes mostly from the channel's delay on the
-ramp, about 7 ns at 40 uA per us and about 12 ns at 5 uA per us, and from
-the 10 MOhm shunt of the threshold sink, which takes VTH/10 MOhm from ITH.
+ramp, where the overdrive rises slowly: at tt in voltage mode SNS crosses
+VTH at 50.14 uA and COMP rises 16 ns later, at 50.78 uA (the main bench's
+waveform in the sign-off run). In current mode the 10 MOhm shunt of the
+threshold sink adds VTH/10 MOhm, about 0.26 % at 50 uA.

@@ -24,21 +24,21 @@ The table below gives the worst figure of each locked row over the five corners 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
 | input_voltage | at most 200 | 188.2 mV | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| transmission_error | at least -2, at most 2 | 0.7519 % | ss_cold | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| transmission_error_sigma | at most 2.5 | 2.112 % | tt, sigma of 30 samples | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| output_resistance | at least 200 | 2435 kOhm | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| bandwidth | at least 50 | 92.38 MHz | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| delay | at most 15 | 7.009 ns | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| power | at most 0.75 | 0.4621 mW | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| model_bandwidth | at most 15 | 2.168 % | ss_cold | model, from block runs (hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic) |
-| trip_point | at least -3, at most 3 | 1.187 % | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| transmission_error | at least -2, at most 2 | -0.2173 % | ff | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| transmission_error_sigma | at most 2.5 | 2.025 % | tt, sigma of 30 samples | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| output_resistance | at least 200 | 4477 kOhm | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| bandwidth | at least 50 | 90.99 MHz | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| delay | at most 15 | 7.157 ns | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| power | at most 0.75 | 0.4737 mW | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| model_bandwidth | at most 15 | 2.132 % | ff | model, from block runs (hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic) |
+| trip_point | at least -3, at most 3 | 1.599 % | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
 | function | at least 2, at most 2 | 2 | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
 | peaking | at most 1.0 | 0 dB | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| enable_settling | at most 1000 | 264.3 ns | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| bandwidth_stretch | at least 100 | 114.3 MHz | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
-| distortion | at most 0.5 | 1.224 % | ff_hot | model, from block runs (hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic) |
+| enable_settling | at most 1000 | 249.8 ns | ss | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| bandwidth_stretch | at least 100 | 112.9 MHz | tt | hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic |
+| distortion | at most 0.5 | 1.214 % | ff_hot | model, from block runs (hm_bias, hm_comp, hm_core, hm_iv extracted, other cells schematic) |
 
-From the sign-off run (make signoff) of commit b78ad53 in the development checkout, 2026-12-26.
+From the sign-off run (make signoff) of commit bfd308e in the development checkout, 2026-12-26.
 <!-- end of results -->
 
 Each drawn leaf also has a configuration of its own, and all four ended SIGNOFF PASS in the same make signoff (section 6).
@@ -103,8 +103,8 @@ The targets are listed below.
 | make test | pytest, then `signoff run` on the four leaf configurations (signoff/hm_core.toml, hm_iv.toml, hm_comp.toml, hm_bias.toml) and on signoff/hunmira.toml |
 | make signoff | the same sign-off runs without pytest |
 | make mismatch | 200 mismatch samples of the dc and comp_offset benches at tt, outside CI |
-| make trip | 200 mismatch samples of the main bench (50 uA) and of its 10 uA twin main_low at tt, outside CI |
-| make crossings | the shortest bench of each block at the crossing corners of bench/crossings.toml, outside CI |
+| make trip | 200 mismatch samples at tt of the main bench (50 uA), its 10 uA twin main_low, and main_ith, which runs both thresholds in current mode, outside CI |
+| make crossings | the shortest bench of each block and the trip benches of both threshold modes at the crossing corners of bench/crossings.toml, outside CI |
 | make model C=ff | the model bench at one corner through signoff sim, its parameter table under build/model/ff |
 | make distortion C=tt | transistor THD of the 40 uA plus 35 uA, 1 MHz sine at one corner, for comparison with the model's, outside CI |
 | make datasheet | doc/datasheet.rst, its plots and the leaf pictures from the sign-off runs under build/signoff; the channel's run is made first when none is there, and the leaves' runs must exist |
@@ -140,20 +140,20 @@ Every leaf is drawn by a short gdstk script under layout/ that reads unit sizes 
 
 | Cell | Size (um) | Wiring (fF) | Own row | Worst figure |
 |---|---|---|---|---|
-| hm_core | 37.66 x 22.17 | 93.8 | core_bandwidth, at least 50 MHz | 104.7 MHz (ss) |
-| hm_iv | 13.09 x 16.04 | 36.3 | resistance at tt, 9.901 to 10.101 kOhm | 10.001 kOhm |
+| hm_core | 37.66 x 22.17 | 93.8 | core_bandwidth, at least 50 MHz | 101.7 MHz (ss) |
+| hm_iv | 35.05 x 27.09 | 150.8 | resistance and replica_resistance at tt, 9.901 to 10.101 kOhm, replica_match within 0.1 %, replica_match_sigma at most 0.4 % | 10.004 kOhm, 0.27 % (30 samples) |
 | hm_comp | 33.60 x 83.33 | 276.9 | comparator_delay_mid, at most 6 ns | 2.92 ns (ss) |
-| hm_bias | 89.02 x 91.78 | 916.9 | bias_ratio, within 0.3 % | -0.075 % (ff_hot) |
+| hm_bias | 91.42 x 92.58 | 979.2 | bias_ratio, within 0.3 % | -0.075 % (ff_hot) |
 
-Each configuration ended SIGNOFF PASS in the sign-off run (make signoff) of commit b78ad53, with zero DRC errors in both decks and an LVS match. The wiring is Magic's capacitance-only extraction (CELL.wiring_fF), most of it to the substrate. About 31 fF of hm_iv's is the n-well under the resistor, and SNS carries 1.3 fF against the 5 fF once estimated. hm_comp's planted fault, one input unit's gate strapped to the other input, is caught by LVS, and so is hm_core's.
+Each configuration ended SIGNOFF PASS in the sign-off run (make signoff) of commit bfd308e, with zero DRC errors in both decks and an LVS match. The wiring is Magic's capacitance-only extraction (CELL.wiring_fF), most of it to the substrate, and most of hm_iv's is its n-well on VDD. hm_comp's planted fault, one input unit's gate strapped to the other input, is caught by LVS, and so is hm_core's.
 
 The drawn core is written by layout/hm_core.py. The four matched devices sit in two common-centroid rows under one G strap, each with a dummy at both ends, and the cascode Mc is drawn beside them on shared diffusion. A p-tap ring on VSS encloses the cell. OUT leaves on the far side of Mc, with the VSS column between it and the G and IN straps, because OUT moves against G with a gain of about 15.
 
-The sense resistor hm_iv holds its four 2.5 kOhm segments side by side, with a dummy segment at each end, joined in series by metal1 at alternate ends inside one n-tap ring on VDD, which is the schematic's body. Each dummy is a full segment with both heads tied to VDD, which LVS drops as a shorted device. Each body is drawn so that Magic's extracted length (the drawn body plus 0.16 um) is the schematic's 9.65 um. LVS merges series resistors and does not compare their bodies, so the own row holds the extracted resistance at tt within 1 % of the schematic's 10.001 kOhm, and a body drawn 0.16 um too long would move it by about 1.5 % by hand estimate (0.16 of 9.65 um).
+The sense resistor hm_iv holds two strings of four 2.5 kOhm _2p85 segments, the sense string from VDD to SNS and its replica from VDD to RTH, interleaved in one row as ABBAABBA so that each is centred on the row's middle, with a dummy segment at each end, inside one n-tap ring on VDD, which is the schematic's body. Joins between neighbours run on metal1 at the segment heads, and joins that skip a neighbour run on metal2 over the heads. Each dummy is a full segment with both heads tied to VDD, which LVS drops as a shorted device. Each body is drawn so that Magic's extracted length (the drawn body plus 0.16 um) is the schematic's 20.7 um. LVS merges series resistors and does not compare their bodies, so own rows hold both extracted strings at tt within the band 9.901 to 10.101 kOhm, the replica within 0.1 % of the sense string at every corner, and the mismatch of Rth against R at 0.4 % on 30 samples. On 200 samples it reads 0.22 % (signoff sim of the iv bench on the extracted cell of commit bfd308e). The first drawing used _1p41 segments and gave 0.53 %, and the wider segments cost 0.13 ns of delay_low_threshold through their body capacitance on SNS (doc/failures.rst, note 34).
 
 The comparator hm_comp is drawn in facing tiers, so that tiers which share a fast net put their tracks side by side, joined across tiers by metal3 trunks. Each input pair is a common-centroid quad with a dummy at each end (IN2 IN1 over IN1 IN2, and the same for the PMOS pair, whose n-well sits on tail_p apart from the VDD well). The fold sources are interdigitated (MPMPMP over PMPMPM) and the cascodes and the bottom mirror sit in pairs with end dummies, each pair's wells and taps symmetric. The enable switches and the bias devices sit at the far end of the cell from the pairs, except XMOD and XMGU, which hold sum_out and stage and sit with the gain stage. The gain stage and the output inverter sit in the tier next to the input quads, because sum_out and stage set the delay at a threshold near VDD, and moving the inverter one or two tiers away cost 0.23 to 0.26 ns of delay_low_threshold (doc/failures.rst, note 33).
 
-The bias cell hm_bias holds its 34 PMOS current units in two rows of 17 with a dummy at each end (pattern CBCACBCDXECBCACBC, the second row turned through 180 degrees), where A is the reference, B Ib1, C Ib2 and D and E the replica currents. Each unit is strapped straight to its own cascode, which sits beside it, so each unit has a source node of its own in the schematic too. The probe unit of the start-up assist sits beside the array, past the dummy. G and X2 leave on metal4 at opposite ends of each routing channel, because coupling between them slows the channel about three times as much as the same capacitance to ground (doc/failures.rst, note 30). The two MIM capacitors sit beside the buses, away from the array, and the three _0p35 resistors are drawn straight with the schematic's lengths. The NMOS devices, the IN clamp and the limiter share one row nearest the IN port.
+The bias cell hm_bias holds its 36 PMOS current units in two rows of 18 with a dummy at each end (pattern CBCACBCDXFECBCACBC, the second row turned through 180 degrees), where A is the reference, B Ib1, C Ib2, D and E the replica currents and F the current of the VCAS offset diode. Each unit is strapped straight to its own cascode, which sits beside it, so each unit has a source node of its own in the schematic too. The lvt follower and diode of the VCAS offset and their sink sit next to the reference amplifier's lvt pair, under one lvt implant. The probe unit of the start-up assist sits beside the array, past the dummy. G and X2 leave on metal4 at opposite ends of each routing channel, because coupling between them slows the channel about three times as much as the same capacitance to ground (doc/failures.rst, note 30). The two MIM capacitors sit beside the buses, away from the array, and the three _0p35 resistors are drawn straight with the schematic's lengths. The NMOS devices, the IN clamp and the limiter share one row nearest the IN port.
 
 The pictures below are drawn from the GDS by layout/picture.py.
 

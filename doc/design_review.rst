@@ -401,3 +401,47 @@ run that now covers each.
        standing current into Y2 was needed (failure note 20).
      - Own rows on the transfer error at 5, 10 and 100 uA at every
        corner (dc bench), the model's DC sweep, and make mismatch.
+
+5. Fifth round
+--------------
+
+The plans for a threshold referred to a current and for a second load
+range (Hunmira architecture, sections 12 and 13) were reviewed with the
+built cells, the benches and the results of commit f1710d2, by hand and
+with short scratch runs of the schematic cells. The round found no fault
+in the current mode. Its checks on that mode are listed below with the
+runs that now confirm or correct them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Check
+     - Review's figure
+     - Run and figure now
+   * - Rth against R adds little to the trip point's sigma at 50 uA
+     - at most 0.4 %, which gives 2.26 % against the goal of 2.3 %
+     - Corrected for the first drawing, whose _1p41 segments gave 0.53 %
+       on 200 samples (failure note 34). With _2p85 segments the iv bench
+       of hm_iv gives 0.22 % on 200 samples at tt, and make trip gives
+       TRIP50 % for the trip point in current mode at 50 uA.
+   * - The 10 uA budget, once the comparator's delay on the slow ramp
+       of main_low is counted
+     - +7.2 % against the row's +/-8 %
+     - Confirmed. main_ith reads +2.86 to +6.34 % at the five corners
+       (sign-off run of commit bfd308e) and at most +7.30 % at the six
+       crossings (ss_cold_high, make crossings on commit 16f8466).
+   * - The 50 uA trip point in current mode
+     - +2.24 % at the worst of eight corners, against +/-3 %
+     - Confirmed. +1.84 to +2.14 % at the five corners and at most
+       +2.37 % at the crossings (ss_hot_passive_low), in the same runs.
+   * - The vds - vdsat of Mb2 and Mc at 50 uA sum to 196 mV or more, so
+       40 mV on each is reachable once VCAS's offset stops following R
+     - a goal of 40 mV on each at every corner and crossing
+     - Confirmed with the offset of failure note 35. The least margins
+       are 118.2 mV on Mb2 and 54.0 mV on Mc at the eleven corners, and
+       both rows now hold 40 mV.
+
+The round's five faults are in the plan for the second load range. They
+wait for that range and are listed in signoff/pending, each under its own
+key.

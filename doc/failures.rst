@@ -560,7 +560,8 @@ OUT = 0.5 V. The 58 um resistor of note 20 moves both ends the same way,
 so its length cannot widen the window. The fix is an offset that does not
 follow the resistor corner, for example a drop set by a resistor current
 that is itself referred to a res_high_po. It has not been made, and the
-case is listed in signoff/pending.
+case is listed in signoff/pending. Note 35 later made the fix with a
+gate-source voltage difference instead.
 
 27. Latch-up spacing in the bias cell's replica row
 ---------------------------------------------------
@@ -729,3 +730,16 @@ nfet_01v8_lvt, diode L=2.7                      Mc 54.0 mV at ss, Mb2 118.2 mV a
 The offset reads 285 to 298 mV at 125 C and 212 to 223 mV at -40 C, the
 same at either resistor corner. The pair adds about 6.5 uA of supply
 current.
+
+36. Distortion after the VCAS change
+------------------------------------
+
+The stretch row on distortion (0.5 %) is still missed. make distortion at
+the five corners on commit bfd308e gives 0.690 % (tt), 1.190 % (ss),
+0.546 % (ss_cold), 0.535 % (ff) and 1.236 % (ff_hot) on the transistors,
+against 0.680, 1.165, 0.543, 0.532 and 1.214 % from the model bench of the
+sign-off run of the same commit. The new VCAS offset moved the hot corners
+by at most 0.03 % (1.157 % at ss and 1.237 % at ff_hot before, note 20),
+so Mb2's saturation is not the cause. The cause stays the bend of the
+transfer at the hot corners, which came with the shifters near weak
+inversion (note 20), and the lag at 1 MHz (note 17).

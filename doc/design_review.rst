@@ -424,7 +424,7 @@ runs that now confirm or correct them.
      - Corrected for the first drawing, whose _1p41 segments gave 0.53 %
        on 200 samples (failure note 34). With _2p85 segments the iv bench
        of hm_iv gives 0.22 % on 200 samples at tt, and make trip gives
-       TRIP50 % for the trip point in current mode at 50 uA.
+       2.00 % for the trip point in current mode at 50 uA (commit bfd308e).
    * - The 10 uA budget, once the comparator's delay on the slow ramp
        of main_low is counted
      - +7.2 % against the row's +/-8 %

@@ -355,25 +355,27 @@ def mismatch_rows(values):
     return lines
 
 
-RECORDED = (("Transmission error sigma at 50 uA", "%"),
-            ("Comparator offset sigma at VTH = 1.0 V", "mV"))
+RECORDED = (("Transmission error sigma at 50 uA",               "%",  "make mismatch"),
+            ("Comparator offset sigma at VTH = 1.0 V",          "mV", "make mismatch"),
+            ("Trip point sigma in current mode at ITH = 50 uA", "%",  "make trip"))
 
 
 def recorded_mismatch(readme):
-    """The 200-sample sigmas of make mismatch, as the README records them."""
+    """The 200-sample sigmas of make mismatch and make trip, as the README
+    records them."""
     path = Path(readme)
     if not path.is_file():
         raise DatasheetError(f"no {path} for the recorded 200-sample figures")
     rows = []
-    for figure, unit in RECORDED:
+    for figure, unit, command in RECORDED:
         lines = [line for line in path.read_text().splitlines()
-                 if line.startswith(f"| {figure}") and "200 samples" in line and "make mismatch" in line]
+                 if line.startswith(f"| {figure} |") and "200 samples" in line and command in line]
         if len(lines) != 1:
             raise DatasheetError(f"{path} holds {len(lines)} table lines of the 200-sample {figure}, not one")
         value = re.search(rf"\|\s*([\d.]+) {unit}\s*\|", lines[0])
         if not value:
             raise DatasheetError(f"{path}: no value in {unit} in {lines[0]!r}")
-        rows.append([figure, f"{float(value[1]):.3g} {unit}", "200 samples at tt, make mismatch"])
+        rows.append([figure, f"{value[1]} {unit}", f"200 samples at tt, {command}"])
     return rows
 
 

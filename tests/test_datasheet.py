@@ -143,7 +143,8 @@ def make_run(tmp_path, values=VALUES):
     (tmp_path / "README.md").write_text(
         "| Figure | Value | Run |\n|---|---|---|\n"
         "| Transmission error sigma at 50 uA | 2.11 % | 200 samples, make mismatch |\n"
-        "| Comparator offset sigma at VTH = 1.0 V | 2.05 mV | 200 samples, make mismatch |\n")
+        "| Comparator offset sigma at VTH = 1.0 V | 2.05 mV | 200 samples, make mismatch |\n"
+        "| Trip point sigma in current mode at ITH = 50 uA | 2.00 % | 200 samples, make trip |\n")
     (tmp_path / "pending").write_text("hunmira:spec:comparator_offset_sigma_low   3.04 mV against 5 mV\n")
     (tmp_path / "doc").mkdir()
     for index, leaf in enumerate(datasheet.LEAVES):
@@ -215,7 +216,7 @@ def test_mismatch_sample_count(tmp_path):
     assert lines[0] == ["Transmission error sigma at 50 uA", "1.86 %", "30 samples at tt, this run"]
     assert lines[1][1] == "not run"
     recorded = datasheet.recorded_mismatch(tmp_path / "README.md")
-    assert [row[1] for row in recorded] == ["2.11 %", "2.05 mV"]
+    assert [row[1] for row in recorded] == ["2.11 %", "2.05 mV", "2.00 %"]
 
 
 def test_recorded_offset_missing_fails(tmp_path):

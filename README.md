@@ -43,23 +43,26 @@ From the sign-off run (make signoff) of commit bfd308e in the development checko
 
 Each drawn leaf also has a configuration of its own, and all four ended SIGNOFF PASS in the same make signoff (section 6).
 
-Every own row of signoff/hunmira.toml was met in that run. The own rows on the untrimmed transfer error hold at every corner: -5.73 % (ss_cold) at 5 uA against 10 %, -1.71 % (ss_cold) at 10 uA against 5 %, and -1.88 % (ff_hot) at 100 uA against 2 %. The tightest own figures are delay_low_threshold at 14.84 ns (ff_hot) against 15 ns, a margin of 17.4 mV on Mc at ss with OUT held at 0.5 V, the comparator's systematic offset of -3.83 mV at ss against 5 mV, and 55.3 uA of comparator current at tt against 60 uA. The drawn comparator first took delay_low_threshold to 16.54 ns, and its gain stage and NMOS tail were changed to win it back (doc/failures.rst, note 33). That costs offset at ss, which was -0.76 mV before. The comparator_current row counts the comparator alone, and the power row counts the 10 uA NBIAS reference with the rest of the channel. The distortion stretch row, which gates nothing, is missed at every corner (0.518 % at ff to 1.224 % at ff_hot from the model), and make distortion gives 0.673 % at tt and 1.247 % at ff_hot on the transistors (commit 7d80d8a), so the miss is the circuit's and not the model's. It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same run, the others from the runs named.
+Every own row of signoff/hunmira.toml was met in that run. The own rows on the untrimmed transfer error hold at every corner: -6.58 % (ss_cold) at 5 uA against 10 %, -2.53 % (ss_cold) at 10 uA against 5 %, and -1.70 % (ff_hot) at 100 uA against 2 %. The current mode's own rows hold at every corner: the trip point reads +1.84 to +2.14 % at ITH = 50 uA against 3 % and +2.86 to +6.34 % at ITH = 10 uA against 8 %, and its power at tt is 0.591 mW, threshold current included, against 0.75 mW. Both cascode margins now hold 40 mV, with 118.2 mV on Mb2 (ff) and 54.0 mV on Mc (ss) at the least. The tightest own figures are delay_low_threshold at 14.94 ns (ff_hot) against 15 ns, the comparator's systematic offset of -3.83 mV at ss against 5 mV, and 55.3 uA of comparator current at tt against 60 uA. The drawn comparator first took delay_low_threshold to 16.54 ns, and its gain stage and NMOS tail were changed to win it back to 14.84 ns (doc/failures.rst, note 33). That costs offset at ss, which was -0.76 mV before. The wider segments of hm_iv then added about 0.1 ns through their body capacitance on SNS (note 34). The comparator_current row counts the comparator alone, and the power row counts the 10 uA NBIAS reference with the rest of the channel. The distortion stretch row, which gates nothing, is missed at every corner (0.532 % at ff to 1.214 % at ff_hot from the model), and make distortion at the five corners on the same commit gives 0.535 % at ff to 1.236 % at ff_hot on the transistors, so the miss is the circuit's and not the model's (note 36). It is listed in signoff/pending. Mismatch figures at tt are listed below. The 30-sample figures come from the same run, the others from the runs named.
 
 | Figure | Value | Run |
 |---|---|---|
-| Transmission error sigma at 50 uA | 2.11 % | 30 samples, make signoff |
-| Transmission error sigma at 50 uA | 1.99 % | 200 samples, make mismatch on commit b78ad53 |
-| Transmission error sigma at 10 uA | 7.18 % | 200 samples, make mismatch on commit b78ad53 |
+| Transmission error sigma at 50 uA | 2.03 % | 30 samples, make signoff |
+| Transmission error sigma at 50 uA | 1.98 % | 200 samples, make mismatch on commit bfd308e |
+| Transmission error sigma at 10 uA | 6.95 % | 200 samples, make mismatch on commit bfd308e |
 | Comparator offset sigma at VTH = 0.45 V | 2.84 mV | 30 samples, make signoff |
 | Comparator offset sigma at VTH = 1.0 V | 2.17 mV | 30 samples, make signoff |
 | Comparator offset sigma at VTH = VDD - 0.1 V | 2.77 mV | 30 samples, make signoff |
-| Comparator offset sigma at VTH = 0.45 V | 3.25 mV | 200 samples, make mismatch on commit b78ad53 |
-| Comparator offset sigma at VTH = 1.0 V | 2.30 mV | 200 samples, make mismatch on commit b78ad53 |
-| Comparator offset sigma at VTH = VDD - 0.1 V | 2.71 mV | 200 samples, make mismatch on commit b78ad53 |
-| Trip point sigma of the whole channel at 50 uA | 2.22 % of 50 uA | 200 samples, make trip on commit 392c167, before the leaves were drawn |
-| Trip point sigma of the whole channel at 10 uA | 7.60 % of 10 uA | 200 samples, make trip on commit 392c167, before the leaves were drawn |
+| Comparator offset sigma at VTH = 0.45 V | 3.25 mV | 200 samples, make mismatch on commit bfd308e |
+| Comparator offset sigma at VTH = 1.0 V | 2.30 mV | 200 samples, make mismatch on commit bfd308e |
+| Comparator offset sigma at VTH = VDD - 0.1 V | 2.71 mV | 200 samples, make mismatch on commit bfd308e |
+| Replica against sense resistor, (Rth - R)/R | 0.22 % | 200 samples, signoff sim of the iv bench in signoff/hm_iv.toml on commit bfd308e |
+| Trip point sigma in voltage mode at 50 uA | 1.98 % of 50 uA | 200 samples, make trip on commit bfd308e |
+| Trip point sigma in voltage mode at 10 uA | 6.92 % of 10 uA | 200 samples, make trip on commit bfd308e |
+| Trip point sigma in current mode at ITH = 50 uA | 2.00 % | 200 samples, make trip on commit bfd308e |
+| Trip point sigma in current mode at ITH = 10 uA | 6.95 % | 200 samples, make trip on commit bfd308e |
 
-Drawing the leaves renumbered the devices, so the same seeds drew other samples. The 30-sample sigma of the transmission error moved from 1.77 % (make signoff on commit 38f2aae) to 2.11 % (make signoff on commit b78ad53) with no change to the core, within that figure's own uncertainty of about 13 %. On 200 samples it reads 1.99 %, against 2.14 % before the leaves were drawn (make mismatch on commit 606d00b), within the design target of 2.0 % and the specification's 2.5 %. A 200-sample sigma carries about 5 % of uncertainty, so the two readings differ by about one and a half of those. The comparator offset sigma at VTH = 1.0 V is 2.30 mV on 200 samples of the drawn comparator. The trip point sigma at 50 uA met its goal of 2.3 % on 200 samples before the leaves were drawn, with the mirror's 2.14 % and the comparator's 0.40 % (2.02 mV over the 0.5 V drop) as its shares, and make trip has not been run on the drawn leaves. The crossing corners that the specification's ranges allow were run on commit 392c167, before the leaves were drawn, and are recorded in doc/crossings.rst. Every row held there except transfer_error_100u, which reads -2.15 % with slow transistors at 1.62 V, 125 C and low passives, and the Mc margin falls to 3.3 mV with fast transistors, high passives and 125 C. Both come from the VCAS offset, which follows the resistor corner. The case is listed in signoff/pending. The comparator current stayed at 57 uA or less at every crossing.
+The transmission error's 200-sample sigma at 50 uA, 1.98 %, is within the design target of 2.0 % and the specification's 2.5 %. A 200-sample sigma carries about 5 % of uncertainty, and a 30-sample one about 13 %. The trip point sigma in current mode at 50 uA meets its goal of 2.3 %, held by the 200-sample row of bench/trip.toml. Its shares are the mirror's 1.98 %, the comparator's about 0.5 % (2.30 to 2.71 mV over the 0.5 V drop) and the replica's 0.22 %, which together give 2.05 %. At ITH = 10 uA the shares are the mirror's 6.95 %, the comparator's 2.71 % (2.71 mV over the 0.1 V drop) and the replica's 0.22 %. They give 7.46 % together, against the 6.95 % measured, which lies within the uncertainty of two 200-sample figures drawn on different netlists. The VCAS offset's pair adds little to the cascode margins' spread: Mc's margin at ss has a sigma of 10.2 mV on 200 samples of the margins bench, and its least sample is 25.2 mV (a scratch configuration on commit bfd308e). The crossing corners that the specification's ranges allow are recorded in doc/crossings.rst (make crossings on commit 16f8466). Every row that holds at every corner held there. The tightest figures are delay_low_threshold at 14.94 ns (fast transistors, 1.98 V, 125 C, high passives), transfer_error_100u at -1.79 % (fast transistors, 1.62 V, 125 C) and the current mode's 10 uA trip point at +7.30 % (slow transistors, 1.98 V, -40 C, high passives). The comparator current stayed at 57 uA or less at every crossing.
 
 ## 2. Pins
 
@@ -78,6 +81,15 @@ The channel's pins are listed below. The cell hm_channel brings OUT and SNS out 
 | RTH | analog | low end of the replica resistor in hm_iv. Tied to VTH in current mode, with the threshold current sunk from that node, and left open in voltage mode |
 
 The threshold range covers sense currents of 5 to 100 uA at every corner. The transfer is a straight line whose slope follows temperature about a pivot near 39 uA, where Mb2 reaches the current density of Mb1, so the untrimmed error grows towards both ends of the range. The own rows hold it within 10 % at 5 uA, 5 % at 10 uA and 2 % at 100 uA at every corner (section 1).
+
+The threshold is set in one of two modes, chosen by wiring, as listed below. hm_iv holds a replica of the sense string, the same four segments interleaved with it in one row, from VDD to RTH.
+
+| Mode | RTH | VTH | COMP rises where |
+|---|---|---|---|
+| voltage | open | driven as a voltage | R x Iout > VDD - VTH, so the trip current follows the resistor's corner and temperature |
+| current | tied to VTH | the threshold current ITH is sunk from VTH and RTH | R x Iout > Rth x ITH, that is Iout > ITH x Rth/R, whatever the resistor corner |
+
+Every row of the specification is stated in voltage mode. The current mode has own rows of its own on the bench main_ith, whose fixture (bench/fixture_current.spice) sinks ITH from an ideal source with 10 MOhm and 0.2 pF to VSS, which stand for the integrator's cascoded sink. In voltage mode the trip current runs from -16.3 to +25.6 % of its setting over the sign-off corners and the crossings, and in current mode from +1.75 to +7.30 % (doc/crossings.rst, section 3).
 
 ## 3. Running it
 

@@ -582,13 +582,13 @@ def plot_modes(points, corners, limits, path, stamp):
     width = 0.8 / len(points)
     for index, (label, values) in enumerate(points.items()):
         axes.bar(positions + (index - (len(points) - 1) / 2) * width, values, width, label=label)
-    for limit, style in limits:
-        axes.axhline(limit, color="black", linewidth=0.7, linestyle=style)
+    for limit, style, label in limits:
+        axes.axhline(limit, color="black", linewidth=0.7, linestyle=style, label=label)
         axes.axhline(-limit, color="black", linewidth=0.7, linestyle=style)
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set_xticks(positions, [corner.name for corner in corners])
     axes.set_ylabel("trip current error (%)")
-    axes.legend(loc="lower left", fontsize=7)
+    axes.legend(loc="upper left", fontsize=7)
     save(pyplot, figure, path, stamp)
 
 
@@ -956,7 +956,8 @@ def build(run, config_path, doc, readme, pending_path, command, leaf_runs="build
     plot_transfer(models, config.corners, doc / plots["transfer"], stamp)
     plot_response(models, config.corners, doc / plots["response"], stamp)
     plot_trip(wave, doc / plots["trip"], stamp)
-    limits = [(row.maximum, style) for name, style in (("trip_point_current", "--"), ("trip_point_current_low", ":"))
+    limits = [(row.maximum, style, f"{row.name}, +/-{row.maximum:g} %")
+              for name, style in (("trip_point_current", "--"), ("trip_point_current_low", ":"))
               for row in config.rows if row.name == name]
     plot_modes(trips, config.corners, limits, doc / plots["modes"], stamp)
     (doc / "datasheet.rst").write_text(text)

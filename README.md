@@ -134,17 +134,17 @@ The model in hunmira/model.py runs as the model bench and describes the channel'
 | Comparator delay against overdrive | hm_comp alone, steps of 5 to 400 mV about VTH = VDD - 0.5 V |
 | Output current noise | .noise at 50 uA, read through a 1 Ohm current-controlled source on the probe |
 
-A nodal solve of these values, with the source's 100 kOhm and 0.5 pF added once, gives the poles, zeros and -3 dB bandwidth. The same command runs an AC analysis of the whole channel on transistors and prints both bandwidths and their difference, which the model_bandwidth row holds to 15 %. Nothing in the model is taken from that AC response. The channel's delay is predicted from the network at 50 uA, the transfer curve and the comparator table, and printed beside a run of the delay bench's own deck. Distortion comes from the sampled curve and a lag that follows the current, set by the group delay of the network at each of the eleven currents. At 1 MHz that lag, not the curve, gives most of the distortion (doc/failures.rst, note 17). make distortion on commit 7d80d8a gives 0.673 % at tt and 1.247 % at ff_hot on the transistors, against 0.664 % and 1.224 % from the model bench of the sign-off run of commit b78ad53, which has the same cells. The noise figures are estimates of the current noise at SNS, referred to Iout. The kit's res_high_po makes no thermal noise in ngspice, so the 10 kOhm stage's thermal noise is added by hand as sqrt(4kT/R), 1.29 pA/rtHz at 27 C, the current that makes the same voltage at SNS, because the comparator sees that voltage in full. All errors are untrimmed.
+A nodal solve of these values, with the source's 100 kOhm and 0.5 pF added once, gives the poles, zeros and -3 dB bandwidth. The same command runs an AC analysis of the whole channel on transistors and prints both bandwidths and their difference, which the model_bandwidth row holds to 15 %. Nothing in the model is taken from that AC response. The channel's delay is predicted from the network at 50 uA, the transfer curve and the comparator table, and printed beside a run of the delay bench's own deck. Distortion comes from the sampled curve and a lag that follows the current, set by the group delay of the network at each of the eleven currents. At 1 MHz that lag, not the curve, gives most of the distortion (doc/failures.rst, note 17). make distortion at the five corners on commit bfd308e gives 0.690 % at tt and 1.236 % at ff_hot on the transistors, against 0.680 % and 1.214 % from the model bench of the sign-off run of the same commit. The noise figures are estimates of the current noise at SNS, referred to Iout. The kit's res_high_po makes no thermal noise in ngspice, so the 10 kOhm stage's thermal noise is added by hand as sqrt(4kT/R), 1.29 pA/rtHz at 27 C, the current that makes the same voltage at SNS, because the comparator sees that voltage in full. All errors are untrimmed.
 
-A route load written in picofarads in hm_routes is planted as the model's fault. It puts 10 pF on G, and the own row model_bandwidth_predicted, which holds the model's bandwidth to 50 MHz, must catch it. The fault runs of the sign-off run of commit b78ad53 give the figures below, in MHz and %, beside those of the same run without the fault. The model still follows the transistors with the fault in place.
+A route load written in picofarads in hm_routes is planted as the model's fault. It puts 10 pF on G, and the own row model_bandwidth_predicted, which holds the model's bandwidth to 50 MHz, must catch it. The fault runs of the sign-off run of commit bfd308e give the figures below, in MHz and %, beside those of the same run without the fault. The model still follows the transistors with the fault in place.
 
 | Corner | Model | Transistors | bw_error_pct | Model, fault | Transistors, fault | bw_error_pct, fault |
 |---|---|---|---|---|---|---|
-| tt | 112.1 | 114.3 | 1.95 | 10.37 | 10.33 | 0.357 |
-| ss | 90.70 | 92.38 | 1.82 | 8.434 | 8.413 | 0.257 |
-| ss_cold | 118.3 | 121.0 | 2.17 | 12.19 | 12.16 | 0.232 |
-| ff | 134.2 | 137.0 | 2.10 | 12.44 | 12.39 | 0.436 |
-| ff_hot | 101.3 | 102.9 | 1.58 | 8.639 | 8.609 | 0.339 |
+| tt | 110.7 | 112.9 | 1.96 | 10.36 | 10.33 | 0.311 |
+| ss | 89.32 | 90.99 | 1.83 | 8.428 | 8.409 | 0.220 |
+| ss_cold | 116.4 | 118.9 | 2.10 | 12.16 | 12.14 | 0.179 |
+| ff | 132.7 | 135.6 | 2.13 | 12.43 | 12.38 | 0.383 |
+| ff_hot | 100.8 | 102.6 | 1.70 | 8.641 | 8.615 | 0.306 |
 
 ## 6. Layout
 

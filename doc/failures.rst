@@ -727,9 +727,12 @@ nfet_01v8_lvt, diode L=2.5                      offset 286 mV at ss, 100 uA erro
 nfet_01v8_lvt, diode L=2.7                      Mc 54.0 mV at ss, Mb2 118.2 mV at ff, kept
 ==============================================  ==========================================================
 
-The offset reads 285 to 298 mV at 125 C and 212 to 223 mV at -40 C, the
-same at either resistor corner. The pair adds about 6.5 uA of supply
-current.
+The offset reads 284 to 298 mV at 125 C, 248 mV at tt and 212 to 223 mV
+at -40 C, the same at either resistor corner, and REPG sits 2.2 to 3.6 mV
+above G at 50 uA (operating points of the margins bench's circuit with OUT
+at 0.5 V, at the eleven corners on the extracted leaves of commit 04cc03c,
+in a scratch configuration). The shared source node sits at 0.25 to
+0.29 V. The pair adds about 6.5 uA of supply current.
 
 36. Distortion after the VCAS change
 ------------------------------------

@@ -89,7 +89,7 @@ The threshold is set in one of two modes, chosen by wiring, as listed below. hm_
 | voltage | open | driven as a voltage | R x Iout > VDD - VTH, so the trip current follows the resistor's corner and temperature |
 | current | tied to VTH | the threshold current ITH is sunk from VTH and RTH | R x Iout > Rth x ITH, that is Iout > ITH x Rth/R, whatever the resistor corner |
 
-Every row of the specification is stated in voltage mode. The current mode has own rows of its own on the bench main_ith, whose fixture (bench/fixture_current.spice) sinks ITH from an ideal source with 10 MOhm and 0.2 pF to VSS, which stand for the integrator's cascoded sink. In voltage mode the trip current runs from -16.3 to +25.6 % of its setting over the sign-off corners and the crossings, and in current mode from +1.75 to +7.30 % (doc/crossings.rst, section 3).
+Every row of the specification is stated in voltage mode. The current mode has own rows of its own on the bench main_ith, whose fixture (bench/fixture_current.spice) sinks ITH from an ideal source with 10 MOhm and 0.2 pF to VSS, which stand for the integrator's cascoded sink. In voltage mode the trip current runs from -16.3 to +25.6 % of its setting over the sign-off corners and the crossings, and in current mode from +1.75 to +7.30 % (the sign-off run of commit bfd308e and make crossings on commit 16f8466, listed in doc/crossings.rst, section 3).
 
 ## 3. Running it
 

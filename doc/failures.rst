@@ -694,9 +694,10 @@ the extracted cell), against the 0.4 % that the design review allowed for
 it. At a fixed resistance the body area grows with the square of the
 width, and the kit extracts only fixed widths, so the next step up was
 taken: both strings are now four _2p85 segments of l = 20.7 um, which
-read 0.27 % on 30 samples in the hm_iv configuration. The cell grew from
-20.65 x 16.04 um to 35.05 x 27.09 um, and the larger body capacitance on
-SNS moved delay_low_threshold at ff_hot from 14.84 ns (sign-off run of
+read 0.27 % on 30 samples in the hm_iv configuration (make signoff on
+commit bfd308e) and 0.22 % on 200 (signoff sim of the iv bench on the
+same commit). The cell grew from 20.65 x 16.04 um to 35.05 x 27.09 um,
+and the larger body capacitance on SNS moved delay_low_threshold at ff_hot from 14.84 ns (sign-off run of
 commit b78ad53) to 14.97 ns (signoff sim of the range bench on the
 extracted leaves with the new cell), against 15 ns.
 

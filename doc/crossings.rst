@@ -3,10 +3,10 @@ Crossing corners
 
 The five sign-off corners pair slow transistors with low supply and high
 passives, and fast transistors with high supply and low passives. The
-specification's ranges also allow the crossings listed below, which are
-run outside CI with the shortest bench of each block (vin, dc, rout, bw,
-margins, bias, enable, comp, delay and range) and the trip benches of both
-threshold modes (main, main_low and main_ith). The run is
+specification's ranges also allow other crossings. Six of them are listed
+below and run outside CI with the shortest bench of each block (vin, dc,
+rout, bw, margins, bias, enable, comp, delay and range) and the trip
+benches of both threshold modes (main, main_low and main_ith). The run is
 ``make crossings`` on the committed netlists, with every leaf extracted
 from its layout. Its configuration is bench/crossings.toml.
 
@@ -33,8 +33,8 @@ The run below is the command of ``make crossings``, run with five cores in
 place of two, on commit 16f8466, with the VCAS offset taken from the
 difference of two gate-source voltages and hm_iv drawn with its replica
 string. Every own row and every row of the specification that holds at
-every corner was met at every crossing. The figures closest to their
-limits are listed below for each corner.
+every corner was met at each of the six crossings. The figures closest to
+their limits are listed below for each corner.
 
 ==================== ====== ======= ======= ======= ====== ======= ======= ====== ====== =======
 Corner               V(IN)  Error   Error   BW      Delay  Delay   Ib2     Mb2    Mc     Comp
@@ -55,9 +55,20 @@ at ss_hot_passive_low while VCAS sat a resistor drop above the replica of
 G (commit 392c167), now reads -1.57 % there, and Mc, which kept 3.3 mV at
 ff_hot_passive_high, now keeps 67 mV. The offset does not depend on the
 resistor corner, so each pair of crossings that differ only in their
-passives gives the same margins. The tightest figure is the delay against
-a 10 uA threshold at ff_hot_passive_high, 14.94 ns against 15 ns, which the
-larger segments of hm_iv moved up by about 0.13 ns (failure note 34).
+passives gives the same margins. Of the six, the delay against a 10 uA
+threshold comes closest at ff_hot_passive_high, 14.94 ns against 15 ns,
+which the larger segments of hm_iv moved up by about 0.13 ns (failure
+note 34).
+
+delay_low_threshold fails its 15 ns at 1.98 V and 125 C with slow
+transistors (15.36 ns with high passives, 15.26 ns with low passives) and
+with typical transistors and passives (15.10 ns), two crossings that the
+six leave out. These figures come from signoff sim of the range bench at
+those corners, in a scratch configuration on commit d279f30. The falling
+edge sets them. In the waveform with slow transistors and high passives,
+SNS crosses VTH 9.5 ns after the 40 to 5 uA step, because Iout falls
+slowly at low current, and the comparator takes another 5.9 ns at an
+overdrive that grows towards 63 mV. The row is listed in signoff/pending.
 
 3. Trip point in both modes
 ---------------------------

@@ -1,6 +1,6 @@
 # Hunmira
 
-Hunmira is a current-sense channel for the peak-current-mode controller of a buck converter on SKY130. A sense current of 5 to 100 uA enters IN and is copied by a triode-region current mirror into a 10 kOhm res_high_po resistor from VDD. A two-stage continuous-time comparator raises COMP while the resistor voltage SNS is below the threshold VTH. The mirror holds IN below 200 mV at 100 uA and passes 50 MHz of small-signal bandwidth at every corner.
+Hunmira is a current-sense channel for the peak-current-mode controller of a buck converter on SKY130. A sense current of 5 to 100 uA enters IN and is copied by a triode-region current mirror into a 10 kOhm res_high_po resistor from VDD. The mirror's ratio and Ib2 make up the current that the specified 100 kOhm source shunt takes at V(IN), so Iin in every error row is the source's setting, and a source of higher impedance reads high by that share, V(IN)/100 kOhm over Iin. A two-stage continuous-time comparator raises COMP while the resistor voltage SNS is below the threshold VTH. The mirror holds IN below 200 mV at 100 uA and passes 50 MHz of small-signal bandwidth at every corner.
 
 The mirror devices MM1 and MM2 both work in triode. A diode-connected level shifter Mb1, biased by the constant Ib1, holds IN one gate-source voltage below the mirror gate G. On the output side the shifter Mb2 conducts the output current as a common-gate device, and Ib2 into its source node X2 cancels the offset of the input side. The output side is a scaled replica of the input side at 39 uA, where Mb2 reaches Mb1's current density (MM2 is 8/6 of MM1), so the cancellation holds over process and temperature. The shifters run near weak inversion, which keeps the slope of the transfer within about 3 % over the corners (0.977 at ff_hot to 1.010 at ss_cold, a straight-line fit to the model bench's sweeps in scratch run model_t8 of failure note 20) and holds the untrimmed error within 10 % down to 5 uA (section 1). A cascode Mc keeps the swing of OUT off Mb2. Its gate VCAS sits above a replica of G by the difference of the gate-source voltages of two nfet_01v8_lvt at one source node, a follower at low current density and a diode at high density, so the offset follows the overdrive of Mb2 and Mc and not the resistor corner. While EN is low a switch in hm_bias holds IN near VSS, and a diode-connected limiter holds IN below 1.2 V while the core comes up after EN rises.
 
@@ -62,7 +62,7 @@ Every own row of signoff/hunmira.toml was met in that run. The own rows on the u
 | Trip point sigma in current mode at ITH = 50 uA | 2.00 % | 200 samples, make trip on commit bfd308e |
 | Trip point sigma in current mode at ITH = 10 uA | 6.95 % | 200 samples, make trip on commit bfd308e |
 
-The transmission error's 200-sample sigma at 50 uA, 1.98 %, is within the design target of 2.0 % and the specification's 2.5 %. A 200-sample sigma carries about 5 % of uncertainty, and a 30-sample one about 13 %. The trip point sigma in current mode at 50 uA meets its goal of 2.3 %, held by the 200-sample row of bench/trip.toml. Its shares are the mirror's 1.98 %, the comparator's about 0.5 % (2.30 to 2.71 mV over the 0.5 V drop) and the replica's 0.22 %, which together give 2.05 %. At ITH = 10 uA the shares are the mirror's 6.95 %, the comparator's 2.71 % (2.71 mV over the 0.1 V drop) and the replica's 0.22 %. They give 7.46 % together, against the 6.95 % measured, which lies within the uncertainty of two 200-sample figures drawn on different netlists. The VCAS offset's pair adds little to the cascode margins' spread: Mc's margin at ss has a sigma of 10.2 mV on 200 samples of the margins bench, and its least sample is 25.2 mV (a scratch configuration on commit bfd308e). The crossing corners that the specification's ranges allow are recorded in doc/crossings.rst (make crossings on commit 16f8466). Every row that holds at every corner held there. The tightest figures are delay_low_threshold at 14.94 ns (fast transistors, 1.98 V, 125 C, high passives), transfer_error_100u at -1.79 % (fast transistors, 1.62 V, 125 C) and the current mode's 10 uA trip point at +7.30 % (slow transistors, 1.98 V, -40 C, high passives). The comparator current stayed at 57 uA or less at every crossing.
+The transmission error's 200-sample sigma at 50 uA, 1.98 %, is within the design target of 2.0 % and the specification's 2.5 %. A 200-sample sigma carries about 5 % of uncertainty, and a 30-sample one about 13 %. The trip point sigma in current mode at 50 uA meets its goal of 2.3 %, held by the 200-sample row of bench/trip.toml. Its shares are the mirror's 1.98 %, the comparator's about 0.5 % (2.30 to 2.71 mV over the 0.5 V drop) and the replica's 0.22 %, which together give 2.05 %. At ITH = 10 uA the shares are the mirror's 6.95 %, the comparator's 2.71 % (2.71 mV over the 0.1 V drop) and the replica's 0.22 %. They give 7.46 % together, against the 6.95 % measured, which lies within the uncertainty of two 200-sample figures drawn on different netlists. The VCAS offset's pair adds little to the cascode margins' spread: Mc's margin at ss has a sigma of 10.2 mV on 200 samples of the margins bench, and its least sample is 25.2 mV (a scratch configuration on commit bfd308e). Six of the crossing corners that the specification's ranges allow are listed in doc/crossings.rst (make crossings on commit 16f8466), and every row that holds at every corner held at those six. delay_low_threshold fails its 15 ns at 1.98 V and 125 C with slow transistors (15.36 ns with high passives, 15.26 ns with low passives) and with typical transistors and passives (15.10 ns), two crossings that the six leave out (signoff sim of the range bench at those corners on commit d279f30, listed in signoff/pending). The other tightest figures are transfer_error_100u at -1.79 % (fast transistors, 1.62 V, 125 C) and the current mode's 10 uA trip point at +7.30 % (slow transistors, 1.98 V, -40 C, high passives). The comparator current stayed at 57 uA or less at each of the six.
 
 ## 2. Pins
 
